@@ -1,0 +1,57 @@
+# Two-stage time difference amplifier
+
+PYTHON ?= build/venv/bin/python
+CORNER ?= tt
+CONFIG = signoff/tda.toml
+BENCHES = sweep sequence offset wakeup leakage jitter
+
+export TMPDIR := /tmp
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+.PHONY: all venv tables logic stimulus characterize gate $(BENCHES) test signoff clean
+
+all: logic
+
+# Python environment
+venv: build/venv/.done
+build/venv/.done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet numpy matplotlib pytest
+	touch $@
+
+# gm/ID and inverter delay tables
+tables: venv
+	$(PYTHON) scripts/tables.py
+
+# Sequencer: synthesis and transistor netlist
+logic: build/logic/tda_seq.sp
+build/logic/tda_seq.v: rtl/tda_seq.sv scripts/synth_seq.tcl
+	yosys -q -c scripts/synth_seq.tcl
+build/logic/tda_seq.sp: build/logic/tda_seq.v scripts/seq_spice.py
+	python3 scripts/seq_spice.py $< $@
+
+# Bench stimulus (committed, regenerate after a change of scripts/stimulus.py)
+stimulus:
+	python3 scripts/stimulus.py
+
+# Block characterisation and the gate bench
+characterize: venv logic
+	$(PYTHON) scripts/characterize.py
+
+gate: venv
+	$(PYTHON) scripts/gate_bench.py
+
+# One bench at one corner: make sweep CORNER=ss_cold
+$(BENCHES): venv logic
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Unit tests of the measurement and netlist scripts
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off run
+signoff: venv logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

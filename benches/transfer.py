@@ -1,0 +1,446 @@
+#!/usr/bin/env python3
+# TDA transfer figures
+
+import argparse
+import dataclasses
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+PICO = 1e-12
+NANO = 1e-9
+PAIR_LIMIT = 1e-9
+SCAN_STEP = 10e-12
+SCAN_PERIODS = 3
+FULL_SCALE_INPUT = 20e-12
+SIGN_DEADBAND = 1e-12
+LINE_TOLERANCE = 0.1
+SETTLED_COUNT = 4
+
+INPUTS = ("v(in_p)", "v(in_n)")
+OUTPUTS = ("v(out_p)", "v(out_n)")
+STAGE2 = ("s2_p", "s2_n")
+ENABLE = "v(en)"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"transfer: {message}", file=sys.stderr)
+
+
+# Waveform file
+
+def read_wrdata(path):
+    """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # Check the header of vector names
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}:1: header must start with 'time' (set wr_vecnames), got {lines[0][:60]!r}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}:1: repeated columns {', '.join(repeated)} (set wr_singlescale)")
+
+    # Parse every sample line
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        bad = int(np.argmax(steps <= 0))
+        raise MeasureError(f"{path}:{bad + 3}: time does not increase ({time[bad]:.9e} then {time[bad + 1]:.9e})")
+
+    progress(f"{path.name}: {len(names) - 1} vectors, {len(rows)} samples, {time[0] / NANO:.3f} to {time[-1] / NANO:.3f} ns")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        available = ", ".join(key for key in data if key != "time")
+        raise MeasureError(f"missing column {name} (file has {available})")
+    return data[name]
+
+
+# Edges
+
+def crossings(time, values, threshold, rising):
+    """Times where a waveform crosses a threshold, interpolated between samples."""
+    above = values >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def rising_edges(data, name, vdd):
+    return crossings(data["time"], column(data, name), vdd / 2, rising=True)
+
+
+def falling_edges(data, name, vdd):
+    return crossings(data["time"], column(data, name), vdd / 2, rising=False)
+
+
+def pair_inputs(edges_p, edges_n):
+    """Pair the k-th rising edges of IN_P and IN_N into conversions."""
+    if len(edges_p) != len(edges_n):
+        raise MeasureError(f"cannot pair inputs: {len(edges_p)} rising edges of v(in_p), {len(edges_n)} of v(in_n)")
+    if len(edges_p) < 2:
+        raise MeasureError(f"cannot pair inputs: {len(edges_p)} conversions, at least two are needed")
+    delta = edges_n - edges_p
+    far = np.nonzero(np.abs(delta) > PAIR_LIMIT)[0]
+    if len(far):
+        k = int(far[0])
+        raise MeasureError(f"cannot pair inputs: conversion {k} at {edges_p[k] / NANO:.3f} ns has its edges "
+                           f"{delta[k] / NANO:.3f} ns apart (limit 1 ns)")
+    return (edges_p + edges_n) / 2, delta
+
+
+# Latency scan
+
+@dataclasses.dataclass
+class Assignment:
+    latency: float
+    counts: list
+    edges: list
+    outside: list
+
+
+def assign_edges(times, period, edge_sets):
+    """Assign each signal's rising edges to conversion windows with one latency for the run."""
+    steps = int(math.ceil(round(SCAN_PERIODS * period / SCAN_STEP, 6)))
+    latencies = np.arange(steps) * SCAN_STEP
+
+    # Score every latency at once: most clean windows, then fewest edges left outside, then smallest
+    starts = np.append(times, times[-1] + period)
+    bounds = starts[None, :] + latencies[:, None]
+    clean = np.ones((steps, len(times)), dtype=bool)
+    stray = np.zeros(steps, dtype=int)
+    for edges in edge_sets:
+        positions = np.searchsorted(edges, bounds, side="left")
+        clean &= np.diff(positions, axis=1) == 1
+        stray += len(edges) - (positions[:, -1] - positions[:, 0])
+    score = clean.sum(axis=1) * (sum(len(edges) for edges in edge_sets) + 1) - stray
+    latency = float(latencies[int(np.argmax(score))])
+
+    # Collect counts and single edges at the chosen latency
+    bounds = starts + latency
+    counts, singles, outside = [], [], []
+    for edges in edge_sets:
+        positions = np.searchsorted(edges, bounds, side="left")
+        count = np.diff(positions)
+        single = np.full(len(times), np.nan)
+        single[count == 1] = edges[positions[:-1][count == 1]]
+        counts.append(count)
+        singles.append(single)
+        outside.append(int(len(edges) - count.sum()))
+    return Assignment(latency, counts, singles, outside)
+
+
+# Conversions
+
+@dataclasses.dataclass
+class Conversions:
+    times: np.ndarray
+    delta: np.ndarray
+    period: float
+    latency: float
+    out_p: np.ndarray
+    out_n: np.ndarray
+    missing: np.ndarray
+    extra: np.ndarray
+    extra_edges: int
+    outside_edges: int
+
+    @property
+    def output(self):
+        return self.out_n - self.out_p
+
+    @property
+    def complete(self):
+        return ~np.isnan(self.out_p) & ~np.isnan(self.out_n)
+
+    @property
+    def edge_errors(self):
+        return self.missing | self.extra
+
+
+def find_conversions(data, vdd):
+    times, delta = pair_inputs(rising_edges(data, INPUTS[0], vdd), rising_edges(data, INPUTS[1], vdd))
+    period = float(np.median(np.diff(times)))
+    progress(f"{len(times)} conversions, spacing {period / NANO:.3f} ns")
+
+    # Assign the output edges
+    outputs = [rising_edges(data, name, vdd) for name in OUTPUTS]
+    assignment = assign_edges(times, period, outputs)
+    counts = assignment.counts
+    missing = (counts[0] == 0) | (counts[1] == 0)
+    extra = (counts[0] > 1) | (counts[1] > 1)
+    outside = sum(assignment.outside)
+    extra_edges = int(sum(np.maximum(count - 1, 0).sum() for count in counts)) + outside
+    progress(f"output latency {assignment.latency / NANO:.3f} ns, {int(missing.sum())} with a missing edge, "
+             f"{int(extra.sum())} with an extra edge, {outside} edges outside every window")
+    return Conversions(times, delta, period, assignment.latency, assignment.edges[0], assignment.edges[1],
+                       missing, extra, extra_edges, outside)
+
+
+# Best-fit line
+
+@dataclasses.dataclass
+class Line:
+    slope: float
+    intercept: float
+
+    def __call__(self, delta):
+        return self.slope * delta + self.intercept
+
+    @property
+    def zero(self):
+        return -self.intercept / self.slope
+
+    @property
+    def full_scale(self):
+        return self(FULL_SCALE_INPUT)
+
+
+def fit_line(delta, output):
+    if len(np.unique(delta)) < 2:
+        raise MeasureError(f"cannot fit a line: {len(delta)} conversions with both output edges, "
+                           f"{len(np.unique(delta))} distinct inputs")
+    scale = PICO
+    slope, intercept = np.polyfit(delta / scale, output / scale, 1)
+    line = Line(float(slope), float(intercept) * scale)
+    if line.slope == 0 or line.full_scale == 0:
+        raise MeasureError("the best-fit line is flat, so its zero crossing and full scale are undefined")
+    return line
+
+
+def judge(conversions, against_line):
+    """Fit the line and flag every conversion that is an error."""
+    complete = conversions.complete
+    delta = conversions.delta[complete]
+    output = conversions.output[complete]
+    line = fit_line(delta, output)
+    deviation = np.abs(output - line(delta))
+    linearity = 100 * float(deviation.max()) / abs(line.full_scale)
+
+    # Judge the sign against the input less the zero crossing
+    distance = delta - line.zero
+    judged = np.abs(distance) >= SIGN_DEADBAND
+    wrong = judged & (np.sign(output) != np.sign(distance))
+    if against_line:
+        wrong |= deviation > LINE_TOLERANCE * abs(line.full_scale)
+
+    error = conversions.edge_errors.copy()
+    error[np.nonzero(complete)[0][wrong]] = True
+    errors = int(error.sum()) + conversions.outside_edges
+    progress(f"fit over {int(complete.sum())} conversions: gain {line.slope:.4f}, zero at {line.zero / PICO:.3f} ps, "
+             f"full scale {line.full_scale / PICO:.2f} ps, {int(wrong.sum())} off in sign or line")
+    return line, linearity, errors
+
+
+# Stage-2 decision margin
+
+def decision_margin(data, vdd, conversions):
+    rising = [rising_edges(data, name, vdd) for name in STAGE2]
+    falling = [falling_edges(data, name, vdd) for name in STAGE2]
+    assignment = assign_edges(conversions.times, conversions.period, rising)
+    progress(f"stage-2 latency {assignment.latency / NANO:.3f} ns")
+
+    margins = []
+    for k in np.nonzero(conversions.complete)[0]:
+        ends = []
+        for name, count, edge, falls in zip(STAGE2, assignment.counts, assignment.edges, falling):
+            if count[k] != 1:
+                raise MeasureError(f"cannot pair stage-2 edges: conversion {k} has {count[k]} rising edges of {name}")
+            later = falls[falls > edge[k]]
+            if not len(later):
+                raise MeasureError(f"{name} never falls after its rising edge of conversion {k}")
+            ends.append(later[0])
+        margins.append(min(ends) - max(conversions.out_p[k], conversions.out_n[k]))
+    if not margins:
+        raise MeasureError("no conversion has both output edges, so the decision margin is undefined")
+    return float(min(margins))
+
+
+# Benches
+
+def measure_sweep(data, vdd):
+    conversions = find_conversions(data, vdd)
+    line, linearity, errors = judge(conversions, against_line=False)
+    figures = {
+        "gain": line.slope,
+        "linearity_pct": linearity,
+        "errors": errors,
+        "offset_ps": line.zero / PICO,
+        "conversions": len(conversions.times),
+    }
+    present = [name for name in STAGE2 if name in data]
+    if present:
+        for name in STAGE2:
+            column(data, name)
+        figures["decision_margin_ns"] = decision_margin(data, vdd, conversions) / NANO
+    return figures
+
+
+def measure_sequence(data, vdd):
+    conversions = find_conversions(data, vdd)
+    line, linearity, errors = judge(conversions, against_line=True)
+    return {
+        "errors": errors,
+        "conversions": len(conversions.times),
+        "gain": line.slope,
+        "linearity_pct": linearity,
+        "extra_edges": conversions.extra_edges,
+    }
+
+
+def measure_wakeup(data, vdd, gain_min, gain_max):
+    if not gain_min < gain_max:
+        raise MeasureError(f"gain limits {gain_min} to {gain_max} are empty")
+    enable = rising_edges(data, ENABLE, vdd)
+    if len(enable) != 1:
+        raise MeasureError(f"v(en) rises {len(enable)} times, exactly one enable is needed")
+    enabled_at = float(enable[0])
+    conversions = find_conversions(data, vdd)
+
+    # Keep the conversions after enable
+    after = conversions.times > enabled_at
+    delta = conversions.delta[after]
+    output = conversions.output[after]
+    complete = conversions.complete[after]
+    out_p = conversions.out_p[after]
+    out_n = conversions.out_n[after]
+    sign = np.sign(delta)
+    if np.any(sign == 0):
+        raise MeasureError("a conversion after enable has a zero input, so its sign is undefined")
+
+    # Take the settled output of each sign
+    settled = {}
+    for polarity in (1, -1):
+        index = np.nonzero(sign == polarity)[0]
+        label = "positive" if polarity > 0 else "negative"
+        if len(index) < SETTLED_COUNT:
+            raise MeasureError(f"{len(index)} {label} conversions after enable, at least {SETTLED_COUNT} are needed")
+        last = index[-SETTLED_COUNT:]
+        if not np.all(complete[last]):
+            raise MeasureError(f"one of the last {SETTLED_COUNT} {label} conversions lacks a clean output pair")
+        settled[polarity] = float(np.median(output[last]))
+    full_scale = settled[1]
+    if full_scale == 0:
+        raise MeasureError("the settled output at +20 ps is zero")
+    reference = np.where(sign > 0, settled[1], settled[-1])
+    progress(f"enable at {enabled_at / NANO:.3f} ns, {len(delta)} conversions after it, settled outputs "
+             f"{settled[1] / PICO:.2f} ps and {settled[-1] / PICO:.2f} ps")
+
+    # Find the first conversion from which every later one is good
+    with np.errstate(invalid="ignore"):
+        ratio = output / delta
+        good = (complete & (ratio >= gain_min) & (ratio <= gain_max)
+                & (np.abs(output - reference) <= LINE_TOLERANCE * abs(full_scale)))
+    if not good[-1]:
+        raise MeasureError("the last conversion is not good, so no conversion qualifies")
+    bad = np.nonzero(~good)[0]
+    first = int(bad[-1]) + 1 if len(bad) else 0
+    finished = max(out_p[first], out_n[first])
+    return {
+        "wakeup_ns": (finished - enabled_at) / NANO,
+        "good_conversion": first,
+    }
+
+
+# Command line
+
+FORMATS = {
+    "gain": "{:.4f}",
+    "linearity_pct": "{:.3f}",
+    "offset_ps": "{:.4f}",
+    "decision_margin_ns": "{:.4f}",
+    "wakeup_ns": "{:.4f}",
+}
+
+
+def supply(text):
+    if text is None:
+        text = os.environ.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        raise MeasureError("no supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"supply {text!r} is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"supply {text!r} must be a positive number of volts")
+    return vdd
+
+
+def waveform_path(bench, given):
+    if given is not None:
+        return pathlib.Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no waveform file: give --file or set SIGNOFF_DIR")
+    return pathlib.Path(folder) / f"{bench}.dat"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="transfer.py", description="Transfer figures from a TDA bench's wrdata file.")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for bench in ("sweep", "offset", "sequence", "wakeup"):
+        sub = benches.add_parser(bench)
+        sub.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{bench}.dat)")
+        sub.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
+        if bench == "wakeup":
+            sub.add_argument("--gain-min", type=float, required=True)
+            sub.add_argument("--gain-max", type=float, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        vdd = supply(args.vdd)
+        data = read_wrdata(waveform_path(args.bench, args.file))
+        for name in INPUTS + OUTPUTS:
+            column(data, name)
+        if args.bench in ("sweep", "offset"):
+            figures = measure_sweep(data, vdd)
+        elif args.bench == "sequence":
+            figures = measure_sequence(data, vdd)
+        else:
+            figures = measure_wakeup(data, vdd, args.gain_min, args.gain_max)
+    except MeasureError as error:
+        print(f"transfer: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {FORMATS.get(name, '{}').format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

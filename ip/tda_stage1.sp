@@ -1,0 +1,47 @@
+* Stage 1
+
+.include tda_logic.sp
+.include tda_gate.sp
+.include tda_delay.sp
+.include tda_latch.sp
+.include tda_xor.sp
+.include tda_stretch.sp
+
+* Estimated wire loads: 0.15 fF per um of routed metal, at the lengths noted per net.
+* The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
+
+.subckt tda_stage1 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
+* power gate: 8 pF on VDDV with the stage's own capacitance
+xgate VDD VSS SLEEP CLAMP_N vddv clamp
++ tda_gate
+
+* offset delay lines: T_off1 65 ps at tt from a 4 um against a 2 um MIM on the falling node
+xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=4
+
+* latches: 3 um MIM for 2 tau / T_off1 of 4.9 at tt
+xlatcha sa ra qa qba vddv VSS tda_latch mim=3
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=3
+
+* metastability filters
+xxora qa qba xa vddv VSS tda_xor
+xxorb qb qbb xb vddv VSS tda_xor
+
+* falling-edge stretch towards stage 2
+xstretchp xa OUT_P vddv VSS tda_stretch
+xstretchn xb OUT_N vddv VSS tda_stretch
+
+* wire loads
+cwinp IN_P VSS 4.5f
+cwinn IN_N VSS 4.5f
+cwclamp clamp VSS 9f
+cwsa sa VSS 2.25f
+cwra ra VSS 2.25f
+cwsb sb VSS 2.25f
+cwrb rb VSS 2.25f
+cwqa qa VSS 3f
+cwqba qba VSS 3f
+cwqb qb VSS 3f
+cwqbb qbb VSS 3f
+cwxa xa VSS 1.5f
+cwxb xb VSS 1.5f
+.ends tda_stage1

@@ -1,0 +1,43 @@
+* Stage 2
+
+.include tda_logic.sp
+.include tda_gate.sp
+.include tda_delay.sp
+.include tda_latch.sp
+.include tda_xor.sp
+
+* Estimated wire loads: 0.15 fF per um of routed metal, at the lengths noted per net.
+* The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
+
+.subckt tda_stage2 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
+* power gate: 22 pF on VDDV with the stage's own capacitance
+xgate VDD VSS SLEEP CLAMP_N vddv clamp
++ tda_gate header_fingers=225 ramp_width=5.2 kick_width=12 miller_side=24 decap_fingers=98
+
+* offset delay lines: T_off2 = G1 T_off1, 275 ps at tt from an 8 um MIM;
+* a 6 um delay PMOS recharges that MIM within the 1 ns low time at ss_cold
+xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=8 wp=6
+
+* latches: 7.9 um MIM for 2 tau / T_off2 of 4.9 at tt
+xlatcha sa ra qa qba vddv VSS tda_latch mim=7.9
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=7.9
+
+* metastability filters and output drivers
+xxora qa qba OUT_P vddv VSS tda_xor
+xxorb qb qbb OUT_N vddv VSS tda_xor
+
+* wire loads: 60 um from stage 1, 20 um to the output pins
+cwinp IN_P VSS 9f
+cwinn IN_N VSS 9f
+cwclamp clamp VSS 9f
+cwsa sa VSS 3f
+cwra ra VSS 3f
+cwsb sb VSS 3f
+cwrb rb VSS 3f
+cwqa qa VSS 4.5f
+cwqba qba VSS 4.5f
+cwqb qb VSS 4.5f
+cwqbb qbb VSS 4.5f
+cwoutp OUT_P VSS 3f
+cwoutn OUT_N VSS 3f
+.ends tda_stage2

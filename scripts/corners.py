@@ -1,0 +1,67 @@
+"""SKY130 corner headers for the project's own block runs."""
+
+import os
+import pathlib
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "tda.limits.toml"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+COMBINED = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined"
+
+
+def corners():
+    """Return the corners of the locked limits, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(name, mismatch=False, seed=1):
+    """Return the model lines of one corner, as signoff writes them."""
+    corner = corners()[name]
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    switch = 1 if mismatch else 0
+    lines = [
+        f"* {name}: {process}, {corner['vdd']} V, {corner['temp']} C, res {res}, cap {cap}",
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{res}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {COMBINED}/continuous/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".option seed={seed}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name="run"):
+    """Run one deck in batch mode in its own folder and return its log."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
+        raise RuntimeError(f"ngspice failed in {folder}: see {name}.log")
+    return log

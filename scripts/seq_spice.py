@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Gate-level Verilog to kit-cell SPICE"""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+PORTS = ["CLK", "RST_N", "EN", "SLEEP", "CLAMP1_N", "CLAMP2_N", "READY"]
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
+    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+NAME = r"(?:[A-Za-z_][A-Za-z0-9_$]*|\\\S+)"
+MODULE = re.compile(rf"^module\s+({NAME})\s*\(([^)]*)\)\s*;$")
+DECLARE = re.compile(rf"^(input|output|wire)\s+({NAME})\s*;$")
+OPEN = re.compile(rf"^({NAME})\s+({NAME})\s*\($")
+PIN = re.compile(rf"^\.({NAME})\s*\(\s*({NAME})?\s*\)\s*,?$")
+CLOSE = re.compile(r"^\)\s*;$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_cells(path):
+    """Return the pin order of every .subckt in a SPICE library."""
+    cells = {}
+    lines = pathlib.Path(path).read_text().splitlines()
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        index += 1
+        if not words or words[0].lower() != ".subckt":
+            continue
+        while index < len(lines) and lines[index].startswith("+"):
+            words += lines[index][1:].split()
+            index += 1
+        cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not cells:
+        raise NetlistError(f"{path}: no .subckt lines")
+    return cells
+
+
+def node(name):
+    """Turn a Verilog net or instance name into a SPICE name."""
+    name = re.sub(r"\[(\d+)\]$", r"_\1", name.lstrip("\\"))
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def parse(text):
+    """Return the module name, its ports and its instances."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    module, ports, instances, current = None, {}, [], None
+    ended = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("//")[0].strip()
+        if not line:
+            continue
+        if ended:
+            raise NetlistError(f"line {number}: text after endmodule: {line}")
+        if current is not None:
+            match = PIN.match(line)
+            if match:
+                pin, net = match.groups()
+                if net is None:
+                    raise NetlistError(f"line {number}: {current['cell']} {current['name']}: pin {pin} is unconnected")
+                if pin in current["pins"]:
+                    raise NetlistError(f"line {number}: {current['cell']} {current['name']}: pin {pin} is given twice")
+                current["pins"][pin] = net
+                continue
+            if CLOSE.match(line):
+                instances.append(current)
+                current = None
+                continue
+            raise NetlistError(f"line {number}: unparsed line in instance: {line}")
+        if module is None:
+            match = MODULE.match(line)
+            if not match:
+                raise NetlistError(f"line {number}: expected a module header: {line}")
+            module = match.group(1)
+            ports = {name.strip(): None for name in match.group(2).split(",") if name.strip()}
+            continue
+        match = DECLARE.match(line)
+        if match:
+            kind, name = match.groups()
+            if kind != "wire":
+                if name not in ports:
+                    raise NetlistError(f"line {number}: {name} is not a port")
+                ports[name] = kind
+            continue
+        match = OPEN.match(line)
+        if match:
+            current = {"cell": match.group(1), "name": match.group(2), "pins": {}, "line": number}
+            continue
+        if line == "endmodule":
+            ended = True
+            continue
+        raise NetlistError(f"line {number}: unparsed line: {line}")
+    if module is None or not ended or current is not None:
+        raise NetlistError("netlist ends before endmodule")
+    return module, ports, instances
+
+
+def convert(text, cells, order=PORTS, source="netlist"):
+    """Return the SPICE subcircuit of one gate-level module."""
+    module, ports, instances = parse(text)
+
+    # Check the ports
+    if sorted(ports) != sorted(order):
+        raise NetlistError(f"ports {sorted(ports)} differ from {sorted(order)}")
+    for name, kind in ports.items():
+        if kind is None:
+            raise NetlistError(f"port {name} has no direction")
+
+    # Map net names, refusing clashes
+    names = {}
+    for instance in instances:
+        for net in instance["pins"].values():
+            spice = node(net)
+            if spice in ("VDD", "VSS"):
+                raise NetlistError(f"net {net} clashes with a supply")
+            if names.setdefault(spice, net) != net:
+                raise NetlistError(f"nets {names[spice]} and {net} both map to {spice}")
+    for port in order:
+        if port not in names:
+            raise NetlistError(f"port {port} reaches no cell")
+
+    # Write one X line per instance in the kit's pin order
+    lines = [f"* Generated by scripts/seq_spice.py from {source}. Do not edit.",
+             f".subckt {module} {' '.join(order)} VDD VSS"]
+    seen = set()
+    for instance in instances:
+        cell, name, pins = instance["cell"], instance["name"], instance["pins"]
+        where = f"line {instance['line']}: {cell} {name}"
+        if cell not in cells:
+            raise NetlistError(f"{where}: unknown cell")
+        label = "X" + node(name)
+        if label in seen:
+            raise NetlistError(f"{where}: instance name clashes after mapping")
+        seen.add(label)
+        nodes = []
+        for pin in cells[cell]:
+            if pin in SUPPLY:
+                if pin in pins:
+                    raise NetlistError(f"{where}: supply pin {pin} is connected in the netlist")
+                nodes.append(SUPPLY[pin])
+            elif pin in pins:
+                nodes.append(node(pins[pin]))
+            else:
+                raise NetlistError(f"{where}: pin {pin} is unconnected")
+        extra = set(pins) - set(cells[cell])
+        if extra:
+            raise NetlistError(f"{where}: pins {sorted(extra)} are not on the cell")
+        lines.append(f"{label} {' '.join(nodes)} {cell}")
+    lines.append(f".ends {module}")
+    return "\n".join(lines) + "\n", len(instances)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("verilog")
+    parser.add_argument("spice")
+    parser.add_argument("--kit", default=str(KIT), help="kit cell library (.spice)")
+    parser.add_argument("--ports", default=" ".join(PORTS), help="subcircuit port order")
+    args = parser.parse_args(argv)
+    try:
+        print(f"seq_spice: reading cells from {args.kit}")
+        cells = read_cells(args.kit)
+        print(f"seq_spice: converting {args.verilog}")
+        text, count = convert(pathlib.Path(args.verilog).read_text(), cells,
+                              args.ports.split(), args.verilog)
+    except (NetlistError, OSError) as error:
+        print(f"seq_spice: error: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.spice).write_text(text)
+    print(f"seq_spice: wrote {count} cells to {args.spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
