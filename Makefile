@@ -3,12 +3,13 @@
 PYTHON ?= build/venv/bin/python
 CORNER ?= tt
 CONFIG = signoff/tda.toml
-BENCHES = sweep sequence offset wakeup leakage jitter
+BENCHES = sequence offset wakeup leakage jitter
+CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); import corners; print(corners.corners()['$(CORNER)']['vdd'])")
 
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate $(BENCHES) test signoff clean
+.PHONY: all venv tables logic stimulus characterize gate sweep $(BENCHES) test signoff clean
 
 all: logic
 
@@ -41,7 +42,12 @@ characterize: venv logic
 gate: venv
 	$(PYTHON) scripts/gate_bench.py
 
-# One bench at one corner: make sweep CORNER=ss_cold
+# Transfer sweep at one corner, with its table of conversions: make sweep CORNER=ss_cold
+sweep: venv logic
+	signoff sim $(CONFIG) sweep --corner $(CORNER)
+	python3 benches/transfer.py sweep --vdd $(CORNER_VDD) --file build/signoff/tda.sim.sweep/spec/sweep/$(CORNER)/sweep.dat
+
+# Any other bench at one corner: make wakeup CORNER=ff_hot
 $(BENCHES): venv logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 

@@ -261,6 +261,12 @@ def judge(conversions, against_line):
     error = conversions.edge_errors.copy()
     error[np.nonzero(complete)[0][wrong]] = True
     errors = int(error.sum()) + conversions.outside_edges
+
+    # Report the transfer, one conversion a line
+    for index in range(len(conversions.times)):
+        verdict = "error" if error[index] else "ok"
+        progress(f"conversion {index:2d}: input {conversions.delta[index] / PICO:8.3f} ps, "
+                 f"output {conversions.output[index] / PICO:9.2f} ps, {verdict}")
     progress(f"fit over {int(complete.sum())} conversions: gain {line.slope:.4f}, zero at {line.zero / PICO:.3f} ps, "
              f"full scale {line.full_scale / PICO:.2f} ps, {int(wrong.sum())} off in sign or line")
     return line, linearity, errors

@@ -2,12 +2,16 @@
 
 .include tda_logic.sp
 
-.subckt tda_path A Y VDD VSS wn=1 wp=3 l=0.15 rise=2 fall=2
+.subckt tda_path A Y VDD VSS wn=1 wp=3 l=0.15 rise=1.5 fall=2
 * sharp edge into the delay inverter
 x1 A n1 VDD VSS tda_inv wn=1 wp=2
+* lvt delay inverter: its NMOS discharges the fall MIM, and that delay tracks the latch's tau
+* (2 tau / T_off1 -8% at ss_cold, +4% at ff_hot, scripts/characterize.py); the L = 0.35 lvt PMOS
+* (3 um, 6 um in stage 2) recharges the MIM within the low time
 x2 n1 n2 VDD VSS tda_invl wn={wn} wp={wp} l={l}
 x3 n2 Y VDD VSS tda_inv wn=1 wp=2
-* MIM loads: n1 rises through a PMOS, n2 falls through the delay NMOS
+* rise MIM is equal on both paths and adds no T_off; the fall MIM sets it
+* (2 um short against 4 um long: T_off1 65 ps at tt, scripts/characterize.py)
 xc1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={rise} l={rise}
 xc2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={fall} l={fall}
 .ends tda_path

@@ -1,5 +1,8 @@
 * Static gates of the stages
 
+* Unit sizes: 1 um NMOS against 2 um PMOS in inverters, equal widths in the NAND2 for a
+* balanced falling edge; the callers pass other sizes where a node is loaded.
+
 .subckt tda_inv A Y VDD VSS wn=0.5 wp=1 l=0.15
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}

@@ -11,14 +11,15 @@
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
 
 .subckt tda_stage1 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
-* power gate: 8 pF on VDDV with the stage's own capacitance
+* power gate: 8.2 pF on VDDV with the stage's own capacitance (scripts/gate_bench.py, tt)
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
 + tda_gate
 
 * offset delay lines: T_off1 65 ps at tt from a 4 um against a 2 um MIM on the falling node
+* (46 ps at ff_hot, where +-20 ps is 0.44 T_off1; scripts/characterize.py)
 xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=4
 
-* latches: 3 um MIM for 2 tau / T_off1 of 4.9 at tt
+* latches: 3 um MIM, tau1 173 ps and 2 tau1 / T_off1 of 5.3 at tt (scripts/characterize.py)
 xlatcha sa ra qa qba vddv VSS tda_latch mim=3
 xlatchb sb rb qb qbb vddv VSS tda_latch mim=3
 

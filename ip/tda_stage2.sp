@@ -10,17 +10,18 @@
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
 
 .subckt tda_stage2 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
-* power gate: 22 pF on VDDV with the stage's own capacitance
+* power gate: 21 pF on VDDV with the stage's own capacitance (scripts/gate_bench.py, tt)
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
 + tda_gate header_fingers=225 ramp_width=5.2 kick_width=12 miller_side=24 decap_fingers=98
 
-* offset delay lines: T_off2 = G1 T_off1, 275 ps at tt from an 8 um MIM;
-* a 6 um delay PMOS recharges that MIM within the 1 ns low time at ss_cold
+* offset delay lines: T_off2 278 ps at tt from an 8 um MIM, near G1 T_off1 = 4.47 x 65 ps;
+* a 6 um delay PMOS recharges that MIM within the low time at ss_cold (scripts/characterize.py)
 xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=8 wp=6
 
-* latches: 7.9 um MIM for 2 tau / T_off2 of 4.9 at tt
-xlatcha sa ra qa qba vddv VSS tda_latch mim=7.9
-xlatchb sb rb qb qbb vddv VSS tda_latch mim=7.9
+* latches: 7.9 um MIM sets the total gain to about 17 at tt on the sweep; the 6 um reset PMOS
+* brings the latch nodes back 0.36 ns before the next input edge at ss_cold (scripts/characterize.py)
+xlatcha sa ra qa qba vddv VSS tda_latch mim=7.9 ws=6
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=7.9 ws=6
 
 * metastability filters and output drivers
 xxora qa qba OUT_P vddv VSS tda_xor
