@@ -279,6 +279,53 @@ At tt, 2τ1/T_off1 is 5.31 against the 4.9 that the Budgets section of the
 architecture assumes, and 2τ2/T_off2 is 4.78. The total gain is set by the
 whole-circuit sweep.
 
+Crossings
+---------
+
+The block benches were also run once, outside CI, at three crossings of the
+specification's ranges: ff_hot_low (ff, 1.62 V, 125 °C, R and C low),
+ss_cold_caplow (ss, 1.62 V, −40 °C, R and C low) and ff_hot_caphigh (ff,
+1.98 V, 125 °C, R and C high). scripts/corners.py defines them. No block
+stopped working and no flag was raised.
+
+.. list-table:: Crossings (schematic, scripts/characterize.py and scripts/gate_bench.py)
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_caplow
+     - ff_hot_caphigh
+   * - 2τ1/T_off1 against tt
+     - +9.0%
+     - −0.5%
+     - −0.9%
+   * - 2τ2/T_off2 against tt
+     - +4.3%
+     - −7.9%
+     - −5.2%
+   * - G1, G2
+     - 5.03, 4.24
+     - 4.40, 3.46
+     - 4.44, 3.67
+   * - Stage-2 decision margin / recovery margin at its inputs
+     - 0.56 / 1.00 ns
+     - 0.55 / 0.51 ns
+     - 0.70 / 1.06 ns
+   * - VDDV charge time (stage 2), inrush of both headers
+     - 6.3 ns, 11.1 mA
+     - 5.6 ns, 14.1 mA
+     - 5.6 ns, 15.6 mA
+   * - VDDV droop in the decision window (stage 2)
+     - 15.2 mV
+     - 17.7 mV
+     - 12.2 mV
+
+The whole circuit was also run at ff_hot with VDD at 1.62 V
+(``signoff sim signoff/tda.toml sweep --corner ff_hot --at vdd=1.62``, and
+the same for wakeup): gain 21.1, linearity 4.4%, no conversion in error,
+power 1.03 mW and a wake-up of 13.2 ns, all within the rows that apply
+at every corner.
+
 What was and was not run
 ------------------------
 
@@ -289,6 +336,5 @@ stages. At ss_cold, ``tran 2p`` stops with "Timestep too small" at the node
 ``xs1.xgate.gate`` at 20.5 ns (an input corner), so that corner was checked
 with ``tran 2.5p`` instead, which agrees within 0.09%.
 
-Mismatch, the extracted stage-1 layout, the supply and temperature
-crossings beyond the three corners, and inputs beyond ±20 ps were not run
-here.
+Mismatch, the extracted stage-1 layout, corners of mixed process (sf, fs)
+and inputs beyond ±20 ps were not run here.

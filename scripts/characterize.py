@@ -524,7 +524,7 @@ def compare_steps(corner, runs, jobs, fine_ps):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--corner", action="append", choices=CORNERS + tuple(corners.CROSSINGS))
     parser.add_argument("--out", default=str(ROOT / "build" / "characterize"))
     parser.add_argument("--runs", help="folder for the ngspice runs (default OUT/runs)")
     parser.add_argument("--jobs", type=int, default=2)

@@ -11,11 +11,21 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined"
 
 
+# Crossings of the specification's ranges, run outside CI on the block benches
+CROSSINGS = {
+    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    "ss_cold_caplow": {"name": "ss_cold_caplow", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    "ff_hot_caphigh": {"name": "ff_hot_caphigh", "process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
+}
+
+
 def corners():
-    """Return the corners of the locked limits, by name."""
+    """Return the corners of the locked limits and the crossings, by name."""
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    found.update(CROSSINGS)
+    return found
 
 
 def header(name, mismatch=False, seed=1):

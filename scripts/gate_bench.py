@@ -490,7 +490,7 @@ def selftest():
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=str(ROOT / "build" / "gate_bench"))
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS + tuple(corners.CROSSINGS))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--selftest", action="store_true", help="check the measurements and exit")
     options = parser.parse_args()
