@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate sweep $(BENCHES) test signoff clean
+.PHONY: all venv tables logic stimulus characterize gate sweep $(BENCHES) test signoff results plot clean
 
 all: logic
 
@@ -58,6 +58,13 @@ test: venv
 # Whole sign-off run
 signoff: venv logic
 	signoff run $(CONFIG)
+
+# README results table and transfer plot from the last sign-off run
+results: venv
+	$(PYTHON) scripts/results_table.py
+
+plot: venv
+	$(PYTHON) scripts/plot_transfer.py
 
 clean:
 	rm -rf build

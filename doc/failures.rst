@@ -48,12 +48,28 @@ A sweep with 1 ps steps took 6 minutes at tt. With 20 ps steps the linearity rea
 the output crossings were interpolated across the regeneration. With 5 ps steps the gain agrees with the 1 ps
 run within 0.01% and the linearity within 0.03 points, in a quarter of the time, so every bench uses 5 ps.
 
-Offset above its limit (first cut)
-----------------------------------
+Offset above its limit
+----------------------
 
-The first cut uses minimum-length devices in the latches and the delay lines. Eight mismatch samples at tt
-gave offsets between −9.9 ps and +1.9 ps, a sigma of about 3.5 ps against the 2 ps limit. This row stays in
-signoff/pending with its measured figure.
+The first cut uses minimum-length devices in the latches, the delay lines and the filters. Thirty mismatch
+samples at tt give an input-referred offset sigma of 5.56 ps against the 2 ps limit (signoff run, offset row).
+A study on the offset bench at tt (not kept as a project script), which turned mismatch on one block at a
+time and shifted the Vth of one device at a time by 10 mV, showed the
+offset spread over the whole signal path: the stage-1 clamp NAND2 (2.1 ps), delay paths (2.0 ps), latches
+(2.9 ps, most of it from the 0.5 µm by 0.15 µm lvt feedback NMOS) and filters (1.4 ps), and the stage-2 latches
+(2.8 ps). Only gate area lowers these figures, because the sensitivities hardly change when a device is made
+faster.
+
+Attempt 1 enlarged every offset-critical device: clamp NAND2 4 µm, delay NMOS 3 µm by 0.9 µm lvt, latch set
+NMOS 4 µm by 0.3 µm, feedback NMOS 2 µm by 0.9 µm (stage 1) and 3 µm by 1.35 µm (stage 2), filter PMOS 2.4 µm
+by 1.0 µm, with the MIM sizes retuned. It gave 1.39 ps sigma over 16 seeds at tt and a gain of 17.3, but it
+was not taken: at ff, 1.62 V and 125 °C the long lvt devices slow stage 2 so much that its inputs fall 0.13 ns
+before it decides, and the output edge is lost (scripts/characterize.py at the crossing ff_hot_low). Its
+2τ2/T_off2 also fell 20.5% at ss_cold, outside the −15% band, the stage-1 latch nodes became mostly gate
+capacitance (1 µm MIM), so the capacitor corner no longer cancels in stage 1, and power rose to 2.0 mW at tt. A stretch whose
+delay comes from the same long lvt NMOS would follow stage 2 at that crossing better (0.74 of its ss_cold delay
+at ff_hot_low, against 0.48 for the present PMOS stretch, in a stretch-only run), but not by enough on its own.
+The offset row stays in signoff/pending with the first cut's figure.
 
 Stage 2 not reset in time at ss_cold
 ------------------------------------

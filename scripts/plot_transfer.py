@@ -35,14 +35,14 @@ def main():
         vdd = corners.corners()[corner]["vdd"]
         conversions = transfer.find_conversions(transfer.read_wrdata(path), vdd)
         complete = conversions.complete
+        line = transfer.fit_line(conversions.delta[complete], conversions.output[complete])
+        deviation = 100 * (conversions.output[complete] - line(conversions.delta[complete])) / abs(line.full_scale)
         delta = conversions.delta[complete] / transfer.PICO
         output = conversions.output[complete] / transfer.PICO
-        line = transfer.fit_line(delta, output)
         order = np.argsort(delta)
 
         # Draw the transfer and its deviation from the best-fit line
         upper.plot(delta[order], output[order], "o-", markersize=3, label=f"{corner}, gain {line.slope:.1f}")
-        deviation = 100 * (output - line(delta)) / abs(line.full_scale)
         lower.plot(delta[order], deviation[order], "o-", markersize=3, label=corner)
 
     upper.set_ylabel("t(OUT_N) - t(OUT_P) (ps)")

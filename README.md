@@ -46,6 +46,12 @@ All figures are from the schematic (no block is drawn yet), with estimated wire 
 | leakage (stretch): supply current while powered down, at 125 °C | at most 1 uA | 0.0242 | 0.0191 | 0.061 | schematic, signoff run signoff/tda.toml |
 <!-- end of results -->
 
+![Transfer at three corners](doc/transfer.png)
+
+The plot shows the 17 sweep conversions at each corner and their deviation from the best-fit line, from
+the same sign-off run on the schematic (drawn by scripts/plot_transfer.py). The log laws of the two
+stages bend the transfer outwards at full scale.
+
 Rows that are not met yet, and every part of the specification not built yet, are listed in
 [signoff/pending](signoff/pending) with their reasons. The offset row misses its limit in this
 first cut.
@@ -97,7 +103,8 @@ Run the tests of the measurement and netlist scripts:
 Other targets: `make logic` (synthesis and transistor netlist of the sequencer), `make tables`
 (gm/ID and inverter delay tables), `make characterize` (τ and T_off of each stage, doc/sizing.rst),
 `make gate` (header bench), one bench at one corner with `make wakeup CORNER=ff_hot`, and the whole
-sign-off with `make signoff`. CI runs `.ci/run`.
+sign-off with `make signoff`. After a sign-off run, `make results` writes the results table above and
+`make plot` the transfer plot. CI runs `.ci/run`.
 
 ## Files
 
