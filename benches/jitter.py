@@ -15,6 +15,8 @@ import sys
 
 import numpy as np
 
+import waveform
+
 PICO = 1e-12
 NANO = 1e-9
 FEMTO = 1e-15
@@ -60,42 +62,7 @@ def progress(message):
 
 def read_table(path, scale, columns):
     """Read a wrdata file (wr_singlescale, wr_vecnames) whose first column is scale."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise JitterError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise JitterError(f"{path}: empty file")
-
-    # Check the header
-    names = lines[0].split()
-    if not names or names[0] != scale:
-        raise JitterError(f"{path}:1: header must start with {scale!r}, got {lines[0][:60]!r}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise JitterError(f"{path}:1: missing column {', '.join(missing)}")
-
-    # Parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise JitterError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise JitterError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise JitterError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise JitterError(f"{path}: fewer than two rows")
-
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        bad = int(np.argmax(np.diff(table[:, 0]) <= 0))
-        raise JitterError(f"{path}:{bad + 3}: {scale} does not increase")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    return waveform.read(path, JitterError, scale, columns)
 
 
 def read_printed(log, names):
@@ -114,14 +81,7 @@ def read_printed(log, names):
 
 # Edges and slopes
 
-def crossings(time, values, threshold, rising):
-    above = values >= threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+crossings = waveform.crossings
 
 
 def first_crossing(time, values, threshold, rising, start, stop, name):

@@ -10,6 +10,8 @@ import sys
 
 import numpy as np
 
+import waveform
+
 PICO = 1e-12
 NANO = 1e-9
 PAIR_LIMIT = 1e-9
@@ -38,46 +40,11 @@ def progress(message):
 
 def read_wrdata(path):
     """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-
-    # Check the header of vector names
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}:1: header must start with 'time' (set wr_vecnames), got {lines[0][:60]!r}")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise MeasureError(f"{path}:1: repeated columns {', '.join(repeated)} (set wr_singlescale)")
-
-    # Parse every sample line
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: value is not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-
-    table = np.array(rows)
-    time = table[:, 0]
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0))
-        raise MeasureError(f"{path}:{bad + 3}: time does not increase ({time[bad]:.9e} then {time[bad + 1]:.9e})")
-
-    progress(f"{path.name}: {len(names) - 1} vectors, {len(rows)} samples, {time[0] / NANO:.3f} to {time[-1] / NANO:.3f} ns")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    data = waveform.read(path, MeasureError)
+    time = data["time"]
+    progress(f"{pathlib.Path(path).name}: {len(data) - 1} vectors, {len(time)} samples, "
+             f"{time[0] / NANO:.3f} to {time[-1] / NANO:.3f} ns")
+    return data
 
 
 def column(data, name):
@@ -89,15 +56,7 @@ def column(data, name):
 
 # Edges
 
-def crossings(time, values, threshold, rising):
-    """Times where a waveform crosses a threshold, interpolated between samples."""
-    above = values >= threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+crossings = waveform.crossings
 
 
 def rising_edges(data, name, vdd):

@@ -12,7 +12,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import corners  # noqa: E402
+import waveform  # noqa: E402
 
 ROOT = corners.ROOT
 IP = ROOT / "ip"
@@ -168,51 +170,10 @@ wrdata waves.dat {" ".join(names)}
 
 def read_waves(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}:1: header must start with 'time', got {lines[0][:60]!r}")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two samples")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-    steps = np.diff(table[:, 0])
-    if np.any(steps < 0):
-        raise MeasureError(f"{path}:{int(np.argmax(steps < 0)) + 3}: time goes backwards")
-
-    # Drop repeated time stamps. The steps at a PWL corner can be shorter than
-    # the printed digits resolve.
-    table = table[np.concatenate(([True], steps > 0))]
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return waveform.read(path, MeasureError, columns=names)
 
 
-def crossings(time, values, threshold, rising):
-    above = values >= threshold
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+crossings = waveform.crossings
 
 
 class Edges:

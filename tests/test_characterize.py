@@ -218,7 +218,7 @@ def test_garbled_file_fails():
 
 
 def test_missing_column_fails():
-    with pytest.raises(characterize.MeasureError, match="missing columns v\\(out_n\\)"):
+    with pytest.raises(characterize.MeasureError, match="missing column v\\(out_n\\)"):
         characterize.read_waves(CASES / "characterize_garbled.dat", ["v(in_p)", "v(out_n)"])
 
 

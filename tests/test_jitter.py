@@ -189,7 +189,7 @@ GOOD_NOISE = (" frequency       onoise_spectrum\n"
     (GOOD_NOISE.replace("1.53318815e-06", "nan"), "not finite"),
     (GOOD_NOISE.replace(" 1.53318815e-06 ", ""), "1 fields, header has 2"),
     (GOOD_NOISE.replace("1.12201845e+06", "9.00000000e+05"), "does not increase"),
-    (" frequency       onoise_spectrum\n 1.00000000e+06  1.63969988e-06 \n", "fewer than two rows"),
+    (" frequency       onoise_spectrum\n 1.00000000e+06  1.63969988e-06 \n", "fewer than two samples"),
 ])
 def test_garbled_noise_file(tmp_path, text, message):
     path = tmp_path / "noise.dat"

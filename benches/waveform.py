@@ -1,0 +1,65 @@
+"""Waveforms written by ngspice"""
+
+import math
+import pathlib
+
+import numpy as np
+
+
+def read(path, error, scale="time", columns=()):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, raising error on any fault."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise error(f"{path}: empty file")
+
+    # Check the header of vector names
+    names = lines[0].split()
+    if not names or names[0] != scale:
+        raise error(f"{path}:1: header must start with {scale!r} (set wr_vecnames), got {lines[0][:60]!r}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise error(f"{path}:1: repeated columns {', '.join(repeated)} (set wr_singlescale)")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise error(f"{path}:1: missing column {', '.join(missing)}")
+
+    # Parse every sample line
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise error(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: unparsed line {line.strip()[:80]!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise error(f"{path}: fewer than two samples")
+
+    # Drop repeated scale points, which the printed digits can merge at a PWL corner
+    table = np.array(rows)
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0))
+        raise error(f"{path}:{bad + 3}: {scale} does not increase ({table[bad, 0]:.9e} then {table[bad + 1, 0]:.9e})")
+    table = table[np.concatenate(([True], steps > 0))]
+    if len(table) < 2:
+        raise error(f"{path}: fewer than two distinct samples")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, values, threshold, rising):
+    """Times where a waveform crosses a threshold, interpolated between samples."""
+    above = values >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
