@@ -6,8 +6,11 @@ import pathlib
 import numpy as np
 
 
-def read(path, error, scale="time", columns=()):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames, raising error on any fault."""
+def read(path, error, scale="time", columns=(), merge_repeats=False):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames, raising error on any fault.
+
+    A repeated scale point fails unless merge_repeats is set, which keeps the first of them.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise error(f"{path}: no such file")
@@ -42,11 +45,12 @@ def read(path, error, scale="time", columns=()):
     if len(rows) < 2:
         raise error(f"{path}: fewer than two samples")
 
-    # Drop repeated scale points, which the printed digits can merge at a PWL corner
+    # Check the scale, keeping the first of repeated points where the caller allows them
     table = np.array(rows)
     steps = np.diff(table[:, 0])
-    if np.any(steps < 0):
-        bad = int(np.argmax(steps < 0))
+    backwards = steps < 0 if merge_repeats else steps <= 0
+    if np.any(backwards):
+        bad = int(np.argmax(backwards))
         raise error(f"{path}:{bad + 3}: {scale} does not increase ({table[bad, 0]:.9e} then {table[bad + 1, 0]:.9e})")
     table = table[np.concatenate(([True], steps > 0))]
     if len(table) < 2:

@@ -170,7 +170,8 @@ wrdata waves.dat {" ".join(names)}
 
 def read_waves(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    return waveform.read(path, MeasureError, columns=names)
+    # Keep the first of repeated time stamps: at a PWL corner the steps can be shorter than the printed digits
+    return waveform.read(path, MeasureError, columns=names, merge_repeats=True)
 
 
 crossings = waveform.crossings

@@ -238,3 +238,19 @@ def test_deck_drives_in_n_late_for_a_positive_input():
     assert "xs1 in_p in_n s2p s2n 0 vdd vdd 0 tda_stage1" in text
     assert "xs2 s2p s2n out_p out_n 0 vdd vdd 0 tda_stage2" in text
     assert "tran 5p" in text
+
+
+def test_repeated_time_stamp_keeps_first(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text(" time             v(in_p)\n 0.00000000e+00  0.0 \n 1.00000000e-12  0.5 \n"
+                    " 1.00000000e-12  0.6 \n 2.00000000e-12  1.0 \n")
+    waves = characterize.read_waves(path, ["v(in_p)"])
+    assert list(waves["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(waves["v(in_p)"]) == [0.0, 0.5, 1.0]
+
+
+def test_time_backwards_fails(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text(" time             v(in_p)\n 0.00000000e+00  0.0 \n 2.00000000e-12  0.5 \n 1.00000000e-12  0.6 \n")
+    with pytest.raises(characterize.MeasureError, match=":4: time does not increase"):
+        characterize.read_waves(path, ["v(in_p)"])

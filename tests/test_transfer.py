@@ -490,3 +490,10 @@ def test_command_fails(tmp_path, case, message):
     assert result.stdout == ""
     assert "transfer: error:" in result.stderr
     assert re.search(message, result.stderr), result.stderr
+
+
+def test_repeated_time_stamp_fails(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" time             v(in_p)\n 0.00000000e+00  0.0 \n 1.00000000e-12  0.5 \n 1.00000000e-12  0.6 \n")
+    with pytest.raises(transfer.MeasureError, match=":4: time does not increase"):
+        transfer.read_wrdata(path)
