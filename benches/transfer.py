@@ -25,6 +25,10 @@ SETTLED_COUNT = 4
 INPUTS = ("v(in_p)", "v(in_n)")
 OUTPUTS = ("v(out_p)", "v(out_n)")
 STAGE2 = ("s2_p", "s2_n")
+STAGE2_NODES = ("s2_qa", "s2_qba", "s2_qb", "s2_qbb", "s2_fall_sp", "s2_fall_lp", "s2_fall_sn", "s2_fall_ln")
+STAGE2_SUPPLY = "s2_vddv"
+RECOVERY_LIMIT = 0.005
+EDGE_START = 0.02
 ENABLE = "v(en)"
 
 
@@ -231,28 +235,63 @@ def judge(conversions, against_line):
     return line, linearity, errors
 
 
-# Stage-2 decision margin
+# Stage-2 timing margin
 
-def decision_margin(data, vdd, conversions):
+def limit_crossing(time, spread, index):
+    """Instant between samples index and index + 1 at which the spread crosses the recovery limit."""
+    fraction = (spread[index] - RECOVERY_LIMIT) / (spread[index] - spread[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def stage2_timing(data, vdd, conversions):
+    """Recovery of stage 2 at each next stage-2 input edge, and its margin.
+
+    A conversion's margin runs from the last instant after its decision at which a stage-2 latch
+    or fall node was more than 0.5% away from VDDV to the start of the next stage-2 input edge.
+    Where a node is still outside at that edge, the margin is the negative of the further time
+    it takes, and if it is never back before the next decision, the negative of that whole time.
+    """
+    time = data["time"]
+    supply = column(data, STAGE2_SUPPLY)
+    spread = np.max([np.abs(column(data, name) / supply - 1) for name in STAGE2_NODES], axis=0)
     rising = [rising_edges(data, name, vdd) for name in STAGE2]
-    falling = [falling_edges(data, name, vdd) for name in STAGE2]
     assignment = assign_edges(conversions.times, conversions.period, rising)
     progress(f"stage-2 latency {assignment.latency / NANO:.3f} ns")
+    starts = [crossings(time, column(data, name), EDGE_START * vdd, rising=True) for name in STAGE2]
 
-    margins = []
-    for k in np.nonzero(conversions.complete)[0]:
-        ends = []
-        for name, count, edge, falls in zip(STAGE2, assignment.counts, assignment.edges, falling):
-            if count[k] != 1:
-                raise MeasureError(f"cannot pair stage-2 edges: conversion {k} has {count[k]} rising edges of {name}")
-            later = falls[falls > edge[k]]
-            if not len(later):
-                raise MeasureError(f"{name} never falls after its rising edge of conversion {k}")
-            ends.append(later[0])
-        margins.append(min(ends) - max(conversions.out_p[k], conversions.out_n[k]))
+    margins, deviations = [], []
+    complete = conversions.complete
+    for k in range(len(conversions.times) - 1):
+        if not (complete[k] and complete[k + 1]):
+            continue
+        edges = []
+        for name, count, edge, early in zip(STAGE2, assignment.counts, assignment.edges, starts):
+            if count[k + 1] != 1:
+                raise MeasureError(f"cannot pair stage-2 edges: conversion {k + 1} has {count[k + 1]} rising edges of {name}")
+            before = early[early <= edge[k + 1]]
+            edges.append(before[-1])
+        next_start = min(edges)
+        decided = max(conversions.out_p[k], conversions.out_n[k])
+        next_decided = max(conversions.out_p[k + 1], conversions.out_n[k + 1])
+        if not decided < next_start:
+            raise MeasureError(f"conversion {k} decides {(decided - next_start) / NANO:.3f} ns after the next "
+                               "stage-2 input edge")
+        deviation = float(np.interp(next_start, time, spread))
+        deviations.append(deviation)
+        if deviation <= RECOVERY_LIMIT:
+            outside = np.nonzero((time > decided) & (time < next_start) & (spread > RECOVERY_LIMIT))[0]
+            back = limit_crossing(time, spread, outside[-1]) if len(outside) else decided
+            margins.append(next_start - back)
+        else:
+            inside = np.nonzero((time > next_start) & (time < next_decided) & (spread <= RECOVERY_LIMIT))[0]
+            late = limit_crossing(time, spread, inside[0] - 1) if len(inside) else next_decided
+            if not len(inside):
+                progress(f"conversion {k}: stage 2 is not back within {100 * RECOVERY_LIMIT:.1f}% of VDDV before "
+                         "the next decision")
+            margins.append(next_start - late)
     if not margins:
-        raise MeasureError("no conversion has both output edges, so the decision margin is undefined")
-    return float(min(margins))
+        raise MeasureError("no two following conversions have both output edges, so the stage-2 margin is undefined")
+    return float(min(margins)), float(max(deviations))
 
 
 # Benches
@@ -267,11 +306,11 @@ def measure_sweep(data, vdd):
         "offset_ps": line.zero / PICO,
         "conversions": len(conversions.times),
     }
-    present = [name for name in STAGE2 if name in data]
+    present = [name for name in STAGE2 + STAGE2_NODES + (STAGE2_SUPPLY,) if name in data]
     if present:
-        for name in STAGE2:
-            column(data, name)
-        figures["decision_margin_ns"] = decision_margin(data, vdd, conversions) / NANO
+        margin, deviation = stage2_timing(data, vdd, conversions)
+        figures["stage2_margin_ns"] = margin / NANO
+        figures["stage2_recovery_pct"] = 100 * deviation
     return figures
 
 
@@ -347,7 +386,8 @@ FORMATS = {
     "gain": "{:.4f}",
     "linearity_pct": "{:.3f}",
     "offset_ps": "{:.4f}",
-    "decision_margin_ns": "{:.4f}",
+    "stage2_margin_ns": "{:.4f}",
+    "stage2_recovery_pct": "{:.4f}",
     "wakeup_ns": "{:.4f}",
 }
 

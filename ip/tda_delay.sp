@@ -2,18 +2,21 @@
 
 .include tda_logic.sp
 
-.subckt tda_path A Y VDD VSS wn=1 wp=3 l=0.15 rise=1.5 fall=2
-* sharp edge into the delay inverter
+.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1
+* sharp edge into the delay device
 x1 A n1 VDD VSS tda_inv wn=1 wp=2
-* lvt delay inverter: its NMOS discharges the fall MIM, and that delay tracks the latch's tau
-* (2 tau / T_off1 -8% at ss_cold, +4% at ff_hot, scripts/characterize.py); the L = 0.35 lvt PMOS
-* (3 um, 6 um in stage 2) recharges the MIM within the low time
-x2 n1 n2 VDD VSS tda_invl wn={wn} wp={wp} l={l}
-x3 n2 Y VDD VSS tda_inv wn=1 wp=2
-* rise MIM is equal on both paths and adds no T_off; the fall MIM sets it
-* (2 um short against 4 um long: T_off1 65 ps at tt, scripts/characterize.py)
-xc1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={rise} l={rise}
-xc2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={fall} l={fall}
+
+* lvt delay NMOS: discharges the fall node F, whose MIM (long paths only) sets T_off, and
+* that delay tracks the latch's tau, which an lvt NMOS also sets
+xdn F n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+
+* keeper: holds F high while a clamped stage sees its input high
+xkp F n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fall-node reset: RST rises before the discharge starts and falls with the input
+xr F RST VDD VDD sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
+
+x3 F Y VDD VSS tda_inv wn=1 wp=2
 .ends tda_path
 
 .subckt tda_and2 A B Y VDD VSS
@@ -21,20 +24,24 @@ x1 A B n VDD VSS tda_nand2 wn=1 wp=1
 x2 n Y VDD VSS tda_inv wn=1 wp=2
 .ends tda_and2
 
-.subckt tda_delay IN_P IN_N CLAMP_N SA RA SB RB VDD VSS wn=1 wp=3 l=0.15 rises=1.5 falls=2 risel=1.5 falll=4
+.subckt tda_delay IN_P IN_N RST_P RST_N CLAMP_N SA RA SB RB CP CN VDD VSS
++ wn=1 l=0.15 mim=3.5 wrs=1 wrl=1 wc=4
 * clamp gates
-xcp IN_P CLAMP_N cp VDD VSS tda_nand2 wn=1 wp=1
-xcn IN_N CLAMP_N cn VDD VSS tda_nand2 wn=1 wp=1
+xcp IN_P CLAMP_N CP VDD VSS tda_nand2 wn={wc} wp={wc}
+xcn IN_N CLAMP_N CN VDD VSS tda_nand2 wn={wc} wp={wc}
 
 * early taps
-xep cp ep VDD VSS tda_inv wn=1 wp=2
-xen cn en VDD VSS tda_inv wn=1 wp=2
+xep CP ep VDD VSS tda_inv wn=1 wp=2
+xen CN en VDD VSS tda_inv wn=1 wp=2
 
-* short and long paths of each input
-xsp cp sp VDD VSS tda_path wn={wn} wp={wp} l={l} rise={rises} fall={falls}
-xlp cp lp VDD VSS tda_path wn={wn} wp={wp} l={l} rise={risel} fall={falll}
-xsn cn sn VDD VSS tda_path wn={wn} wp={wp} l={l} rise={rises} fall={falls}
-xln cn ln VDD VSS tda_path wn={wn} wp={wp} l={l} rise={risel} fall={falll}
+* short and long paths of each input; only the long paths carry a MIM, so the short
+* path adds no more latency or mismatch than its gates
+xsp CP RST_P fall_sp sp VDD VSS tda_path wn={wn} l={l} wr={wrs}
+xlp CP RST_P fall_lp lp VDD VSS tda_path wn={wn} l={l} wr={wrl}
+xsn CN RST_N fall_sn sn VDD VSS tda_path wn={wn} l={l} wr={wrs}
+xln CN RST_N fall_ln ln VDD VSS tda_path wn={wn} l={l} wr={wrl}
+xmimp fall_lp VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
+xmimn fall_ln VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 
 * Each long path is gated by the early tap of the input whose short path drives the same latch,
 * so R falls no later than S at any falling skew and a decided latch never flips during reset.

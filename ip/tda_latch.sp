@@ -23,3 +23,10 @@ xrn QB R qr VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xgn qr Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l=0.15 ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 xcqb QB VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 .ends tda_latch
+
+* Early reset of a stage-2 latch, from the hold's reset outputs. It starts the
+* recharge of the MIM loads three gates before S and R fall.
+.subckt tda_latch_reset Q QB RST_Q RST_QB VDD w=12
+xq Q RST_Q VDD VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+xqb QB RST_QB VDD VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends tda_latch_reset

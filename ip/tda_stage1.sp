@@ -5,7 +5,6 @@
 .include tda_delay.sp
 .include tda_latch.sp
 .include tda_xor.sp
-.include tda_stretch.sp
 
 * Estimated wire loads: 0.15 fF per um of routed metal, at the lengths noted per net.
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
@@ -17,24 +16,22 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 
 * offset delay lines: T_off1 65 ps at tt from a 4 um against a 2 um MIM on the falling node
 * (46 ps at ff_hot, where +-20 ps is 0.44 T_off1; scripts/characterize.py)
-xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=4
+xdelay IN_P IN_N IN_P IN_N clamp sa ra sb rb cp cn vddv VSS tda_delay mim=3.5 wrs=1 wrl=2
 
 * latches: 3 um MIM, tau1 173 ps and 2 tau1 / T_off1 of 5.3 at tt (scripts/characterize.py)
 xlatcha sa ra qa qba vddv VSS tda_latch mim=3
 xlatchb sb rb qb qbb vddv VSS tda_latch mim=3
 
-* metastability filters
-xxora qa qba xa vddv VSS tda_xor
-xxorb qb qbb xb vddv VSS tda_xor
-
-* falling-edge stretch towards stage 2
-xstretchp xa OUT_P vddv VSS tda_stretch
-xstretchn xb OUT_N vddv VSS tda_stretch
+* metastability filters, straight into the stage-2 holds
+xxora qa qba OUT_P decideda vddv VSS tda_xor
+xxorb qb qbb OUT_N decidedb vddv VSS tda_xor
 
 * wire loads
 cwinp IN_P VSS 4.5f
 cwinn IN_N VSS 4.5f
 cwclamp clamp VSS 9f
+cwcp cp VSS 3f
+cwcn cn VSS 3f
 cwsa sa VSS 2.25f
 cwra ra VSS 2.25f
 cwsb sb VSS 2.25f
@@ -43,6 +40,6 @@ cwqa qa VSS 3f
 cwqba qba VSS 3f
 cwqb qb VSS 3f
 cwqbb qbb VSS 3f
-cwxa xa VSS 1.5f
-cwxb xb VSS 1.5f
+cwoutp OUT_P VSS 1.5f
+cwoutn OUT_N VSS 1.5f
 .ends tda_stage1

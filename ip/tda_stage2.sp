@@ -5,6 +5,7 @@
 .include tda_delay.sp
 .include tda_latch.sp
 .include tda_xor.sp
+.include tda_hold.sp
 
 * Estimated wire loads: 0.15 fF per um of routed metal, at the lengths noted per net.
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
@@ -14,23 +15,32 @@
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
 + tda_gate header_fingers=225 ramp_width=5.2 kick_width=12 miller_side=24 decap_fingers=98
 
+* input holds: set by the stage-1 edges, released together once both outputs are high
+xhold IN_P IN_N decideda decidedb clamp hp hn rstp rstn vddv VSS tda_hold
+
 * offset delay lines: T_off2 278 ps at tt from an 8 um MIM, near G1 T_off1 = 4.47 x 65 ps;
 * a 6 um delay PMOS recharges that MIM within the low time at ss_cold (scripts/characterize.py)
-xdelay IN_P IN_N clamp sa ra sb rb vddv VSS tda_delay falls=2 falll=8 wp=6
+xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=7.75 wrs=2 wrl=12
 
 * latches: 7.9 um MIM sets the total gain to about 17 at tt on the sweep; the 6 um reset PMOS
 * brings the latch nodes back 0.36 ns before the next input edge at ss_cold (scripts/characterize.py)
 xlatcha sa ra qa qba vddv VSS tda_latch mim=7.9 ws=6
 xlatchb sb rb qb qbb vddv VSS tda_latch mim=7.9 ws=6
+xreseta qa qba rstp rstn vddv tda_latch_reset w=12
+xresetb qb qbb rstn rstp vddv tda_latch_reset w=12
 
 * metastability filters and output drivers
-xxora qa qba OUT_P vddv VSS tda_xor
-xxorb qb qbb OUT_N vddv VSS tda_xor
+xxora qa qba OUT_P decideda vddv VSS tda_xor
+xxorb qb qbb OUT_N decidedb vddv VSS tda_xor
 
 * wire loads: 60 um from stage 1, 20 um to the output pins
 cwinp IN_P VSS 9f
 cwinn IN_N VSS 9f
 cwclamp clamp VSS 9f
+cwhp hp VSS 1.5f
+cwhn hn VSS 1.5f
+cwcp cp VSS 3f
+cwcn cn VSS 3f
 cwsa sa VSS 3f
 cwra ra VSS 3f
 cwsb sb VSS 3f

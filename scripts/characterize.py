@@ -20,13 +20,14 @@ ROOT = corners.ROOT
 IP = ROOT / "ip"
 CELLS = (pathlib.Path(corners.PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
          / "spice" / "sky130_fd_sc_hd.spice")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = tuple(name for name in corners.corners() if name not in corners.CROSSINGS)
 
 PICO = 1e-12
 NANO = 1e-9
 
 # Stimulus (s)
 FIRST_EDGE = 2e-9
+CLAMP_RELEASE = 1e-9
 PERIOD = 4e-9
 HIGH = 2.5e-9
 EDGE = 50e-12
@@ -42,7 +43,8 @@ TAIL = 0.0
 FULL_SCALE = 20.0
 
 TRACKING = (-0.15, 0.25)
-RECOVERED = 0.9
+RECOVERY_LIMIT = 0.005
+EDGE_START = 0.02
 STEP_AGREEMENT = 0.01
 
 
@@ -69,25 +71,37 @@ class Latch:
 class Stage:
     name: str
     inputs: tuple
+    held: tuple
     outputs: tuple
     latches: tuple
-    stretch: tuple = ()
+    fall_nodes: tuple
+    supply: str
 
 
+def fall_nodes(prefix):
+    return tuple(f"v({prefix}.xdelay.fall_{path})" for path in ("sp", "lp", "sn", "ln"))
+
+
+# Stage 2's own input edges are its hold outputs
 STAGE1 = Stage(
     "stage1",
     inputs=("v(in_p)", "v(in_n)"),
+    held=("v(in_p)", "v(in_n)"),
     outputs=("v(s2p)", "v(s2n)"),
-    latches=(Latch("v(xs1.sa)", "v(xs1.ra)", "v(xs1.qa)", "v(xs1.qba)", "v(xs1.xa)"),
-             Latch("v(xs1.sb)", "v(xs1.rb)", "v(xs1.qb)", "v(xs1.qbb)", "v(xs1.xb)")),
-    stretch=(("v(xs1.xa)", "v(s2p)"), ("v(xs1.xb)", "v(s2n)")),
+    latches=(Latch("v(xs1.sa)", "v(xs1.ra)", "v(xs1.qa)", "v(xs1.qba)", "v(s2p)"),
+             Latch("v(xs1.sb)", "v(xs1.rb)", "v(xs1.qb)", "v(xs1.qbb)", "v(s2n)")),
+    fall_nodes=fall_nodes("xs1"),
+    supply="v(xs1.vddv)",
 )
 STAGE2 = Stage(
     "stage2",
     inputs=("v(s2p)", "v(s2n)"),
+    held=("v(xs2.hp)", "v(xs2.hn)"),
     outputs=("v(out_p)", "v(out_n)"),
     latches=(Latch("v(xs2.sa)", "v(xs2.ra)", "v(xs2.qa)", "v(xs2.qba)", "v(out_p)"),
              Latch("v(xs2.sb)", "v(xs2.rb)", "v(xs2.qb)", "v(xs2.qbb)", "v(out_n)")),
+    fall_nodes=fall_nodes("xs2"),
+    supply="v(xs2.vddv)",
 )
 STAGES = (STAGE1, STAGE2)
 
@@ -95,8 +109,7 @@ STAGES = (STAGE1, STAGE2)
 def probe_names():
     names = []
     for stage in STAGES:
-        for name in stage.inputs + stage.outputs:
-            names.append(name)
+        names += list(stage.inputs + stage.held + stage.outputs + stage.fall_nodes) + [stage.supply]
         for latch in stage.latches:
             names += [latch.set, latch.reset, latch.q, latch.qb, latch.xor]
     return list(dict.fromkeys(names))
@@ -140,9 +153,10 @@ rinp in_p_source in_p {SOURCE_OHMS}
 vinn in_n_source 0 pwl({pulse_points(conversions())})
 rinn in_n_source in_n {SOURCE_OHMS}
 
-* stages awake and unclamped
-xs1 in_p in_n s2p s2n 0 vdd vdd 0 tda_stage1
-xs2 s2p s2n out_p out_n 0 vdd vdd 0 tda_stage2
+* stages awake, clamps released before the warm-up conversion as the sequencer does
+vclamp clamp 0 pwl(0 0 {CLAMP_RELEASE:.6e} 0 {CLAMP_RELEASE + EDGE:.6e} {{vdd}})
+xs1 in_p in_n s2p s2n 0 clamp vdd 0 tda_stage1
+xs2 s2p s2n out_p out_n 0 clamp vdd 0 tda_stage2
 
 * output clamps of the top level, held off
 xclampp out_p 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -215,11 +229,31 @@ class Edges:
             raise MeasureError(f"{label}: {name} never falls after {after / NANO:.3f} ns")
         return float(later[0])
 
-    def recovered(self, names, after, level):
-        """First time after a given instant at which every named node is at or above level."""
-        low = np.min([self.waves[name] for name in names], axis=0)
-        index = np.nonzero((self.time > after) & (low >= level))[0]
-        return float(self.time[index[0]]) if len(index) else math.inf
+    def next_rise(self, name, after, level, label):
+        """First crossing of a level by a rising node after an instant."""
+        if name not in self.waves:
+            raise MeasureError(f"missing column {name}")
+        edges = crossings(self.time, self.waves[name], level, True)
+        later = edges[edges > after]
+        if not len(later):
+            raise MeasureError(f"{label}: {name} never rises through {level:.3f} V after {after / NANO:.3f} ns")
+        return float(later[0])
+
+    def deviation(self, names, supply, at):
+        """Largest share by which any named node differs from the supply at one instant."""
+        reference = float(np.interp(at, self.time, self.waves[supply]))
+        worst = max(abs(float(np.interp(at, self.time, self.waves[name])) / reference - 1) for name in names)
+        return worst
+
+    def settled(self, names, supply, after, before, limit):
+        """Last instant before a deadline at which a node was still outside the limit, or after."""
+        inside = (self.time > after) & (self.time < before)
+        if not np.any(inside):
+            return after
+        reference = self.waves[supply][inside]
+        spread = np.max([np.abs(self.waves[name][inside] / reference - 1) for name in names], axis=0)
+        outside = np.nonzero(spread > limit)[0]
+        return float(self.time[inside][outside[-1]]) if len(outside) else after
 
 
 # Measurement
@@ -232,9 +266,8 @@ class StageFigures:
     gain: float
     decision: dict
     margin: dict
+    recovery: float
     recovery_margin: float
-    recovery_latch_margin: float
-    stretch: float
     delta: np.ndarray
     t_out: np.ndarray
 
@@ -243,15 +276,14 @@ class StageFigures:
         return 2 * self.tau / self.t_off
 
 
-def measure_stage(edges, stage, input_times, windows, shifts, vdd, label):
+def measure_stage(edges, stage, windows, shifts, vdd, label):
     """Figures of one stage from its edges in each conversion window."""
     measured = range(1, len(shifts) - 1)
     deltas, outs, input_difference, output_difference = [], [], [], []
     decision, margin = {}, {}
-    recovery, recovery_latch = [], []
-    stretch = []
+    recovery, recovery_margin = [], []
     zero = []
-    q_nodes = [node for latch in stage.latches for node in (latch.q, latch.qb)]
+    nodes = [node for latch in stage.latches for node in (latch.q, latch.qb)] + list(stage.fall_nodes)
 
     for k in measured:
         start, stop = windows[k], windows[k + 1]
@@ -280,24 +312,25 @@ def measure_stage(edges, stage, input_times, windows, shifts, vdd, label):
         if shifts[k] == 0:
             zero.append(float(np.mean(pair)))
 
-        # Time the decision against the input fall and the next input rise
+        # Time the decision from the stage's own input edge to the later output, and on
+        # to the fall of those inputs (the input pulse for stage 1, the hold release for stage 2)
+        held = [edges.one_rise(name, start, stop, where) for name in stage.held]
         instant = max(xors)
-        first_fall = min(edges.next_fall(name, rise, where) for name, rise in zip(stage.inputs, (p, n)))
+        first_fall = min(edges.next_fall(name, rise, where) for name, rise in zip(stage.held, held))
         if shifts[k] in (FULL_SCALE, -FULL_SCALE):
-            decision[shifts[k]] = instant - input_times[k]
+            decision[shifts[k]] = instant - min(held)
             margin[shifts[k]] = first_fall - instant
-        recovered = edges.recovered(q_nodes, instant, RECOVERED * vdd)
-        recovery.append(windows[k + 1] - recovered)
-        following = f"{label}, conversion {k + 1}"
-        next_pins = min(edges.one_rise(name, windows[k + 1], windows[k + 2], following)
-                        for latch in stage.latches for name in (latch.set, latch.reset))
-        recovery_latch.append(next_pins - recovered)
 
-        # Time the falling-edge stretch
-        for source, target in stage.stretch:
-            source_rise = edges.one_rise(source, start, stop, where)
-            target_rise = edges.one_rise(target, start, stop, where)
-            stretch.append(edges.next_fall(target, target_rise, where) - edges.next_fall(source, source_rise, where))
+        # Judge the recovery just before the next conversion starts to move the stage
+        following = f"{label}, conversion {k + 1}"
+        level = EDGE_START * vdd
+        next_edge = min(edges.next_rise(name, stop - 0.2 * NANO, level, following) for name in stage.inputs)
+        deviation = edges.deviation(nodes, stage.supply, next_edge)
+        recovery.append(deviation)
+        if deviation <= RECOVERY_LIMIT:
+            recovery_margin.append(next_edge - edges.settled(nodes, stage.supply, instant, next_edge, RECOVERY_LIMIT))
+        else:
+            recovery_margin.append(math.nan)
 
     if len(zero) != 1:
         raise MeasureError(f"{label}: {len(zero)} conversions at 0 ps, one expected")
@@ -310,9 +343,8 @@ def measure_stage(edges, stage, input_times, windows, shifts, vdd, label):
     rms = float(np.sqrt(np.mean((outs - (slope * np.log(deltas / PICO) + intercept)) ** 2)))
     gain = float(np.polyfit(np.array(input_difference) / PICO, np.array(output_difference) / PICO, 1)[0])
     return StageFigures(t_off=zero[0], tau=float(-slope), tau_rms=rms, gain=gain, decision=decision,
-                        margin=margin, recovery_margin=float(min(recovery)),
-                        recovery_latch_margin=float(min(recovery_latch)),
-                        stretch=float(np.mean(stretch)) if stretch else math.nan, delta=deltas, t_out=outs)
+                        margin=margin, recovery=float(max(recovery)), recovery_margin=float(min(recovery_margin)) if not np.any(np.isnan(recovery_margin)) else math.nan,
+                        delta=deltas, t_out=outs)
 
 
 def measure(waves, vdd, shifts):
@@ -326,10 +358,9 @@ def measure(waves, vdd, shifts):
     if any(len(found) != count for found in rises):
         found = ", ".join(f"{len(times)} rising edges of {name}" for name, times in zip(STAGE1.inputs, rises))
         raise MeasureError(f"stage1: {found}, {count} conversions expected")
-    in_p = rises[0]
     starts = np.minimum(rises[0], rises[1])
     windows1 = list(starts) + [end]
-    first = measure_stage(edges, STAGE1, in_p, windows1, shifts, vdd, "stage1")
+    first = measure_stage(edges, STAGE1, windows1, shifts, vdd, "stage1")
 
     # Open each stage-2 window at the earlier stage-1 output edge
     starts2 = []
@@ -337,7 +368,7 @@ def measure(waves, vdd, shifts):
         where = f"stage1 output, conversion {k}"
         starts2.append(min(edges.one_rise(name, windows1[k], windows1[k + 1], where) for name in STAGE1.outputs))
     windows2 = starts2 + [end]
-    second = measure_stage(edges, STAGE2, in_p, windows2, shifts, vdd, "stage2")
+    second = measure_stage(edges, STAGE2, windows2, shifts, vdd, "stage2")
     return {"stage1": first, "stage2": second}
 
 
@@ -364,7 +395,7 @@ def run_corners(names, step_ps, runs, jobs):
 
 COLUMNS = ("corner", "stage", "t_off_ps", "tau_ps", "tau_fit_rms_ps", "ratio", "ratio_change_pct", "tracking",
            "gain", "ratio_minus_one", "decision_pos_ns", "decision_neg_ns", "margin_pos_ns", "margin_neg_ns",
-           "recovery_margin_ns", "recovery_latch_margin_ns", "stretch_fall_ps", "run")
+           "recovery_pct", "recovery_margin_ns", "run")
 
 
 def rows(results, step_ps):
@@ -394,9 +425,8 @@ def rows(results, step_ps):
                 "decision_neg_ns": figures.decision[-FULL_SCALE] / NANO,
                 "margin_pos_ns": figures.margin[FULL_SCALE] / NANO,
                 "margin_neg_ns": figures.margin[-FULL_SCALE] / NANO,
+                "recovery_pct": 100 * figures.recovery,
                 "recovery_margin_ns": figures.recovery_margin / NANO,
-                "recovery_latch_margin_ns": figures.recovery_latch_margin / NANO,
-                "stretch_fall_ps": figures.stretch / PICO,
                 "run": f"scripts/characterize.py, schematic, corner {corner}, tran {step_ps:g}p",
             })
     return table
@@ -415,12 +445,9 @@ def flags(table):
             if row[f"margin_{sign}_ns"] < 0:
                 found.append(f"{where}: inputs fall {-row[f'margin_{sign}_ns']:.3f} ns before the decision "
                              f"at {'+' if sign == 'pos' else '-'}{FULL_SCALE:g} ps")
-        if not row["recovery_margin_ns"] >= 0:
-            found.append(f"{where}: inputs rise again {-row['recovery_margin_ns']:.3f} ns before the latch outputs "
-                         f"are back within {100 * (1 - RECOVERED):.0f}% of VDD")
-        if not row["recovery_latch_margin_ns"] >= 0:
-            found.append(f"{where}: latch inputs rise again {-row['recovery_latch_margin_ns']:.3f} ns before the "
-                         f"latch outputs are back within {100 * (1 - RECOVERED):.0f}% of VDD")
+        if row["stage"] == STAGE2.name and not row["recovery_pct"] <= 100 * RECOVERY_LIMIT:
+            found.append(f"{where}: a latch or fall node is {row['recovery_pct']:.2f}% away from VDDV at the next "
+                         f"input edge, more than {100 * RECOVERY_LIMIT:.1f}%")
     return found
 
 
@@ -437,11 +464,11 @@ def write_csv(path, table):
 
 def print_table(table):
     heads = ("corner", "stage", "T_off ps", "tau ps", "2tau/T_off", "vs tt", "G", "2tau/T_off-1",
-             "dec +20 ns", "dec -20 ns", "margin +20", "margin -20", "rec in", "rec pins", "stretch ps")
+             "dec +20 ns", "dec -20 ns", "fall +20", "fall -20", "rec %", "rec margin ns")
     keys = ("corner", "stage", "t_off_ps", "tau_ps", "ratio", "ratio_change_pct", "gain", "ratio_minus_one",
-            "decision_pos_ns", "decision_neg_ns", "margin_pos_ns", "margin_neg_ns", "recovery_margin_ns",
-            "recovery_latch_margin_ns", "stretch_fall_ps")
-    formats = (None, None, ".1f", ".1f", ".3f", "+.1f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f", ".0f")
+            "decision_pos_ns", "decision_neg_ns", "margin_pos_ns", "margin_neg_ns", "recovery_pct",
+            "recovery_margin_ns")
+    formats = (None, None, ".1f", ".1f", ".3f", "+.1f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f", ".3f")
     lines = [heads]
     for row in table:
         cells = []

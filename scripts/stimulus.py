@@ -17,6 +17,9 @@ SEED = 20261222
 
 # Sweep order: every step of 2.5 ps from -20 ps to +20 ps once, shuffled, with full-scale jumps both ways
 SWEEP_ORDER = [0, 20, -20, 7.5, -12.5, 17.5, -5, 2.5, -17.5, 12.5, -2.5, -15, 5, -7.5, 15, -10, 10]
+# Falling skew of IN_N against IN_P for each sweep conversion, in ps, so that both extremes
+# of +-300 ps meet full-scale inputs of both signs
+SWEEP_SKEW = [300, -300, 300, -150, 150, 300, -300, 0, -300, 225, -225, 75, -75, 300, 150, -150, 0]
 OFFSET_ORDER = [0, 4, -4, 2, -2, 0]
 
 
@@ -77,10 +80,11 @@ def main():
     # Sweep and offset: EN sampled at edge 1, clamps released at edge 3, conversions from edge 4
     first = 4
     enable = [(0, 0), (clock_edge(1) - 1.0, 1)]
-    sweep = [(first + index, delta, 0.0) for index, delta in enumerate(SWEEP_ORDER)]
+    sweep = [(first + index, delta, skew) for index, (delta, skew) in enumerate(zip(SWEEP_ORDER, SWEEP_SKEW, strict=True))]
     stop = clock_edge(first + len(sweep) + 3)
     write("sweep", sweep, enable, stop,
-          f"conversions at CLK edges {first} to {first + len(sweep) - 1}, input order {SWEEP_ORDER} ps; "
+          f"conversions at CLK edges {first} to {first + len(sweep) - 1}, input order {SWEEP_ORDER} ps, "
+          f"falling skew {SWEEP_SKEW} ps; "
           f"power window {clock_edge(first):.1f} ns to {clock_edge(first + len(sweep)):.1f} ns")
 
     offset = [(first + index, delta, 0.0) for index, delta in enumerate(OFFSET_ORDER)]

@@ -150,7 +150,7 @@ def test_straight_line(tmp_path):
     assert figures["linearity_pct"] < 0.01
     assert figures["errors"] == 0
     assert figures["conversions"] == 17
-    assert "decision_margin_ns" not in figures
+    assert "stage2_margin_ns" not in figures
 
 
 @pytest.mark.parametrize("gain", [8, 16, 32])
@@ -240,29 +240,78 @@ def test_long_latency(tmp_path, latency):
     assert figures["linearity_pct"] < 0.01
 
 
-# Stage-2 decision margin
+# Stage-2 timing margin
+
+STAGE2_START = 0.8 * NS
+
+
+def stage2_run(margins, depth=None, late=None):
+    """A sweep with stage-2 inputs, latch and fall nodes and VDDV.
+
+    margins maps a conversion to the time by which its nodes are back before the next
+    stage-2 input edge; depth maps a conversion to the share of VDD by which one node is
+    still low at that edge, until late after it.
+    """
+    depth = depth or {}
+    run = conversion_run(SWEEP, line(16), latency=2 * NS)
+    times = 3 * NS + PERIOD * np.arange(len(SWEEP))
+    run["s2_p"] = [(time + STAGE2_START, time + STAGE2_START + 2.5 * NS) for time in times]
+    run["s2_n"] = [(time + STAGE2_START + 10 * PS, time + STAGE2_START + 2.4 * NS) for time in times]
+    lows = {name: [] for name in transfer.STAGE2_NODES}
+    shallow = []
+    for k, time in enumerate(times[:-1]):
+        decided = time + 2 * NS + 8 * abs(SWEEP[k])
+        back = times[k + 1] + STAGE2_START - margins.get(k, 0.6 * NS)
+        for name in lows:
+            lows[name].append((decided - 0.3 * NS, back))
+        if k in depth:
+            shallow.append((back, times[k + 1] + STAGE2_START + late))
+    return run, lows, shallow, max(depth.values()) if depth else 0.0
+
+
+def write_stage2(path, run, lows, shallow, depth):
+    """Write the run with each node as VDD less its low pulses, on a grid that holds their ramps."""
+    pulses = dict(run, **lows, shallow=shallow)
+    data = transfer.read_wrdata(write_run(path, pulses))
+    shallow_wave = data.pop("shallow") * depth
+    for name in transfer.STAGE2_NODES:
+        data[name] = VDD - data[name]
+    data[transfer.STAGE2_NODES[5]] -= shallow_wave
+    data[transfer.STAGE2_SUPPLY] = np.full_like(data["time"], VDD)
+    write_wrdata(path, list(data), list(data.values()))
+    return path
+
 
 @pytest.mark.parametrize("worst", [2, 14])
-def test_decision_margin(tmp_path, worst):
-    run = conversion_run(SWEEP, line(16), latency=2 * NS)
-    run["s2_p"], run["s2_n"] = [], []
-    for k, (time, delta) in enumerate(zip(3 * NS + PERIOD * np.arange(17), SWEEP)):
-        fall = time + (2.5 if k == worst else 2.7) * NS
-        run["s2_p"].append((time + 0.8 * NS, fall))
-        run["s2_n"].append((time + 0.8 * NS + 10 * PS, fall + 0.1 * NS))
+def test_stage2_margin_takes_the_worst(tmp_path, worst):
+    run, lows, shallow, depth = stage2_run({worst: 0.2 * NS, 16 - worst: 0.3 * NS})
+    figures = measure("sweep", write_stage2(tmp_path / "sweep.dat", run, lows, shallow, depth))
 
-    # Margin is the stage-2 fall less the later output edge (latency plus half of 16 times the input)
-    expected = 0.5 - 8 * abs(SWEEP[worst]) / NS
-    figures = measure("sweep", write_run(tmp_path / "sweep.dat", run))
-    assert figures["decision_margin_ns"] == pytest.approx(expected, abs=1e-4)
+    # The next edge starts EDGE_START into its ramp; a node is within 0.5% at the top of its own
+    lead = (0.5 - transfer.EDGE_START) * RAMP + 0.495 * RAMP
+    assert figures["stage2_margin_ns"] == pytest.approx((0.2 * NS - lead) / NS, abs=1e-4)
+    assert figures["stage2_recovery_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["errors"] == 0
 
 
-def test_decision_margin_needs_both_columns(tmp_path):
-    run = conversion_run(SWEEP, line(16))
-    run["s2_p"] = [(start + 0.8 * NS, start + 2.7 * NS) for start, _ in run["v(in_p)"]]
-    with pytest.raises(transfer.MeasureError, match=r"missing column s2_n"):
-        measure("sweep", write_run(tmp_path / "sweep.dat", run))
+@pytest.mark.parametrize("slow", [5, 11])
+def test_stage2_not_back_is_negative(tmp_path, slow):
+    run, lows, shallow, depth = stage2_run({}, depth={slow: 0.01}, late=0.3 * NS)
+    figures = measure("sweep", write_stage2(tmp_path / "sweep.dat", run, lows, shallow, depth))
+    assert figures["stage2_recovery_pct"] == pytest.approx(1.0, abs=0.01)
+
+    # A 1% step is back within 0.5% at the mid-point of its ramp, 0.3 ns after the edge's own
+    lead = (0.5 - transfer.EDGE_START) * RAMP
+    assert figures["stage2_margin_ns"] == pytest.approx(-(0.3 * NS + lead) / NS, abs=1e-3)
+
+
+def test_stage2_margin_needs_every_column(tmp_path):
+    run, lows, shallow, depth = stage2_run({})
+    path = write_stage2(tmp_path / "sweep.dat", run, lows, shallow, depth)
+    data = transfer.read_wrdata(path)
+    del data[transfer.STAGE2_NODES[-1]]
+    with pytest.raises(transfer.MeasureError, match=r"missing column s2_fall_ln"):
+        transfer.measure_sweep(data, VDD)
 
 
 # Sequence
