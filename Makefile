@@ -3,7 +3,7 @@
 PYTHON ?= build/venv/bin/python
 CORNER ?= tt
 CONFIG = signoff/tda.toml
-BENCHES = sequence offset wakeup leakage jitter
+BENCHES = sequence offset wakeup leakage jitter recovery
 CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); import corners; print(corners.corners()['$(CORNER)']['vdd'])")
 
 export TMPDIR := /tmp
