@@ -37,6 +37,7 @@ EDGE = 50e-12
 PERIOD = 4e-9
 HIGH_TIME = 2.5e-9
 FIRST_EDGE = 1.5e-9
+CLAMP_RELEASE = 0.5e-9
 OUTPUT_LOAD = "20f"
 STEP = 5e-12
 TAIL_PERIODS = 3
@@ -118,7 +119,9 @@ def deck(title, header, netlist, vdd, conversions, stop, probes, output):
 vdd vdd 0 {vdd:.6g}
 vload vload 0 {vdd:.6g}
 vsleep sleep 0 0
-vclamp clamp 0 {vdd:.6g}
+
+* clamps released before the first input edge, as the sequencer does, so the holds start cleared
+vclamp clamp 0 pwl(0 0 {CLAMP_RELEASE:.6e} 0 {CLAMP_RELEASE + EDGE:.6e} {vdd:.6g})
 
 * inputs through the source resistance
 vsrcp srcp 0 pwl({pwl(vdd, rises_p)})
