@@ -44,7 +44,7 @@ gate: venv
 
 # Offset sensitivity per device and net at one corner: make sensitivity CORNER=tt RUNS=/tmp/sensitivity
 sensitivity: venv
-	$(PYTHON) scripts/sensitivity.py --corner $(CORNER) $(if $(RUNS),--runs $(RUNS))
+	$(PYTHON) scripts/sensitivity.py --corner $(CORNER) $(if $(RUNS),--runs $(RUNS)) $(if $(PARTS),--parts $(PARTS))
 
 # Transfer sweep at one corner, with its table of conversions: make sweep CORNER=ss_cold
 sweep: venv logic

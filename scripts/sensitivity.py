@@ -37,6 +37,7 @@ FEMTO = 1e-15
 
 # Stimulus (s)
 FIRST_EDGE = 2e-9
+CLAMP_RELEASE = 1e-9
 PERIOD = 4e-9
 HIGH = 2.5e-9
 EDGE = 50e-12
@@ -66,17 +67,16 @@ RESTORED_PS = 1e-4
 # Blocks of a stage and the group each one's devices go to
 SKIPPED_BLOCKS = {"tda_gate": "power gate (header, decap, sleep and kick control, clamp driver), "
                               "static while the stage is awake"}
-BLOCK_GROUPS = {"tda_delay": "delay paths", "tda_latch": "latches", "tda_xor": "filters",
-                "tda_stretch": "stretch"}
+BLOCK_GROUPS = {"tda_delay": "delay paths", "tda_latch": "latches", "tda_latch_reset": "latches",
+                "tda_xor": "filters", "tda_hold": "holds"}
 CLAMP_BLOCK = "tda_delay"
 CLAMP_PORT = "clamp_n"
 
 # Offset budgets (ps) and the groups each one covers
-# The stretch passes stage 1's decision on to stage 2, so it is counted with the latches and filters.
 BUDGETS = (
     ("stage 1 clamps", 0.5, ("stage 1 clamps",)),
     ("stage 1 delay paths", 0.5, ("stage 1 delay paths",)),
-    ("stage 1 latches, filters and stretch", 0.8, ("stage 1 latches", "stage 1 filters", "stage 1 stretch")),
+    ("stage 1 latches and filters", 0.8, ("stage 1 latches", "stage 1 filters")),
     ("stage 2", 1.0, ("stage 2",)),
     ("total", 1.5, ("",)),
 )
@@ -475,7 +475,7 @@ def read_design():
                 raise NetlistError(f"{cell} has no port {needed}")
         nets = []
         for port, name in zip(ports, element.nets):
-            nets.append({"sleep": "0", "clamp_n": "vdd"}.get(port, deck_net(name)))
+            nets.append({"sleep": "0", "clamp_n": "clamp"}.get(port, deck_net(name)))
         params = {name: evaluate(value, Scope(top.params)) for name, value in element.params.items()}
         stages.append({"name": f"stage {number}", "path": element.name, "cell": cell, "nets": nets,
                        "params": params, "ports": ports})
@@ -724,13 +724,16 @@ def deck(design, corner, step_ps, jobs):
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
 
+* clamps released before the warm-up conversion, as the sequencer does, so stage 2's holds start cleared
+vclamp clamp 0 pwl(0 0 {CLAMP_RELEASE:.6e} 0 {CLAMP_RELEASE + EDGE:.6e} {{vdd}})
+
 * inputs through the source impedance
 vinp in_p_source 0 pwl({pulse_points([0.0] * len(shifts))})
 rinp in_p_source in_p {SOURCE_OHMS}
 vinn in_n_source 0 pwl({pulse_points(shifts)})
 rinn in_n_source in_n {SOURCE_OHMS}
 
-* stages awake and unclamped, output clamps held off, as connected in tda_top
+* stages awake, output clamps held off, as connected in tda_top
 {stage_lines}
 
 * loads: a buf_4 input and 20 fF on each output
@@ -843,7 +846,7 @@ def baseline():
     return Job("baseline", "none", label="baseline")
 
 
-def main_jobs(design):
+def main_jobs(design, count=PARTS):
     """Every device and net job, split over the parts with a baseline at each end of each part."""
     work = []
     for device in design.devices:
@@ -853,9 +856,9 @@ def main_jobs(design):
             work.append(job)
     for index, name in enumerate(design.nets):
         work.append(Job("net", name, probe=index, label=f"net {name} (+1 fF)"))
-    parts = [[baseline()] for _ in range(PARTS)]
+    parts = [[baseline()] for _ in range(count)]
     for index, job in enumerate(work):
-        parts[index % PARTS].append(job)
+        parts[index % count].append(job)
     for part in parts:
         part.append(baseline())
     return parts, work
@@ -1036,6 +1039,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(corners.corners()))
     parser.add_argument("--out", default=str(ROOT / "build" / "sensitivity"))
     parser.add_argument("--runs", help="folder for the ngspice runs (default OUT/CORNER/runs)")
+    parser.add_argument("--parts", type=int, default=PARTS, help="ngspice processes to share the runs")
     parser.add_argument("--list", action="store_true", help="print the devices and nets of the study and stop")
     parser.add_argument("--fine-step", type=float, default=FINE_STEP_PS, metavar="PS",
                         help=f"finer step of the step check (default {FINE_STEP_PS:g})")
@@ -1072,9 +1076,9 @@ def main(argv=None):
             print(f"net {name:32s} {design.net_groups[name]}")
         return 0
 
-    # Run every job in two ngspice processes
-    parts, work = main_jobs(design)
-    progress(f"{len(work)} runs and {2 * PARTS} baselines in {PARTS} ngspice processes, tran {STEP_PS:g}p, "
+    # Share the jobs over the ngspice processes
+    parts, work = main_jobs(design, arguments.parts)
+    progress(f"{len(work)} runs and {2 * arguments.parts} baselines in {arguments.parts} ngspice processes, tran {STEP_PS:g}p, "
              f"runs in {runs}")
     run_parts(design, corner, STEP_PS, parts, runs)
     problems = [f"{job.label}: {job.error}" for part in parts for job in part if job.error]
@@ -1099,7 +1103,7 @@ def main(argv=None):
     elapsed = time.monotonic() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
-    cpu_text = (f"ngspice CPU time {cpu:.0f} s over {len(work) + 2 * PARTS + checked} runs, "
+    cpu_text = (f"ngspice CPU time {cpu:.0f} s over {len(work) + 2 * arguments.parts + checked} runs, "
                 f"{elapsed:.0f} s elapsed.")
     summary = {"corner": corner, "skipped": skipped, "step": step_text, "cpu": cpu_text,
                "run": f"schematic, corner {corner}, tran {STEP_PS:g}p, baseline offset {reference:+.4f} ps, "
