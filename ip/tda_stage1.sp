@@ -11,7 +11,7 @@
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
 
 .subckt tda_stage1 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
-* power gate: 8.2 pF on VDDV with the stage's own capacitance (scripts/gate_bench.py, tt)
+* power gate, sizes of the tda_gate defaults: 6.1 pF on VDDV with the stage's own 3 pF estimate (scripts/gate_bench.py, tt)
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
 + tda_gate
 

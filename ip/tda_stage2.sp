@@ -10,9 +10,9 @@
 * The MIM loads dominate every delay node, so nets inside the leaf cells carry none.
 
 .subckt tda_stage2 IN_P IN_N OUT_P OUT_N SLEEP CLAMP_N VDD VSS
-* power gate: 21 pF on VDDV with the stage's own capacitance (scripts/gate_bench.py, tt)
+* power gate: 15.5 pF on VDDV with the stage's own 8 pF estimate (scripts/gate_bench.py, tt)
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
-+ tda_gate header_fingers=225 ramp_width=5.2 kick_width=12 miller_side=24 decap_fingers=98
++ tda_gate header_fingers=315 ramp_width=6.1 kick_width=6 miller_side=20 decap_fingers=32
 
 * offset delay lines: T_off2 278 ps at tt from an 8 um MIM, near G1 T_off1 = 4.47 x 65 ps;
 * a 6 um delay PMOS recharges that MIM within the low time at ss_cold (scripts/characterize.py)

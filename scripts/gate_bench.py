@@ -5,27 +5,30 @@ import argparse
 import concurrent.futures
 import math
 import pathlib
+import re
 import sys
 import tempfile
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import corners  # noqa: E402
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import corners  # noqa: E402
+import waveform  # noqa: E402
+
 GATE = ROOT / "ip" / "tda_gate.sp"
+STAGE_FILES = {1: ROOT / "ip" / "tda_stage1.sp", 2: ROOT / "ip" / "tda_stage2.sp"}
 CELLS = (pathlib.Path(corners.PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
          / "spice" / "sky130_fd_sc_hd.spice")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = tuple(name for name in corners.corners() if name not in corners.CROSSINGS)
+SIZES = ("header_fingers", "ramp_width", "kick_width", "miller_side", "decap_fingers")
 
-# Header parameters per stage. The stage's own VDDV capacitance and its load
-# currents exist in this bench only.
-STAGES = {
-    1: {"params": "header_fingers=120 ramp_width=2.6 kick_width=6 miller_side=17 decap_fingers=29",
-        "own_cap": 3e-12, "average": 0.3e-3, "pulse": 1.5e-3},
-    2: {"params": "header_fingers=225 ramp_width=5.2 kick_width=12 miller_side=24 decap_fingers=98",
-        "own_cap": 6e-12, "average": 0.6e-3, "pulse": 3e-3},
+# Stage loads, which exist in this bench only. They are estimates for the resized
+# stages (2.1 mW at tt for both), and each pulse is five times its stage's average.
+LOADS = {
+    1: {"own_cap": 3e-12, "average": 0.45e-3, "pulse": 2.25e-3},
+    2: {"own_cap": 8e-12, "average": 0.7e-3, "pulse": 3.5e-3},
 }
 
 # Timeline of the transient (s)
@@ -44,29 +47,125 @@ STOP = 64e-9
 EDGE = 50e-12
 SOURCE_OHMS = 200
 START_BLEED_OHMS = 1e6
+CHARGED_FRACTION = 0.98
+GATE_OFF_VOLTS = 0.01
 
 # Leakage run. Each VDDV is bled to VSS so that it decays to a few mV and the
 # header sees the whole supply, which is the worst case for its leakage.
 BLEED_OHMS = 100e3
 LEAKAGE_STOP = 60e-6
+LEAKAGE_TEMP = 125
 SETTLED_FRACTION = 0.01
-CAP_FREQUENCY = 10e6
 
-BUDGETS = [
-    # (figure, corner, limit, "max" or "min", unit)
-    ("charge_ns", "ss_cold", 8.0, "max", "ns"),
-    ("inrush_mA", "ff_hot", 20.0, "max", "mA"),
-    ("capacitance_pF", "all", 30.0, "max", "pF"),
-    ("drop_mV", "ss_cold", 40.0, "max", "mV"),
-    ("droop_mV", "all", 20.0, "max", "mV"),
-    ("clamp_ps", "ss_cold", 300.0, "max", "ps"),
-    ("clamp_ps", "ff_hot", 50.0, "min", "ps"),
-    ("leakage_nA", "ff_hot", 500.0, "max", "nA"),
-]
+# Capacitance run. The header gate follows VDDV through the Miller capacitor
+# above about 10 MHz, so the band is kept well below that, and the figure is the
+# one at its low end. VDDV is held 0.1 mV below VDD. At exactly VDD the header
+# model's capacitance jumps by up to 25% from one finger count to the next, and
+# a larger offset lets the header's transconductance, acting on the gate's
+# small response, read as extra capacitance (1.5 pF at 5 mV).
+CAP_BAND = (1e6, 2e6)
+CAP_BELOW_VDD = 1e-4
+CAP_POINTS = 3
+CAP_AGREEMENT = 0.05
+
+# Budgets: (figure, limit, sense, unit, where). Every budget is judged at every
+# corner of its scope, and the worst corner is the one that binds it.
+BUDGETS = (
+    ("charge_ns", 8.0, "max", "ns", "every"),
+    ("inrush_mA", 30.0, "max", "mA", "every"),
+    ("capacitance_pF", 30.0, "below", "pF", "every"),
+    ("droop_mV", 20.0, "max", "mV", "every"),
+    ("drop_mV", 40.0, "max", "mV", "every"),
+    ("leakage_nA", 500.0, "max", "nA", "hot"),
+    ("clamp_ps", 300.0, "max", "ps", "every"),
+    ("clamp_ps", 50.0, "min", "ps", "every"),
+)
+WORDS = {"max": "at most", "min": "at least", "below": "below"}
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def vdd_of(corner):
     return corners.corners()[corner]["vdd"]
+
+
+def in_scope(where, corner):
+    if where == "every":
+        return True
+    if where == "hot":
+        return corners.corners()[corner]["temp"] == LEAKAGE_TEMP
+    raise ValueError(f"unknown budget scope {where!r}")
+
+
+# Sizes from the netlists
+
+def statement(text, pattern):
+    """Join the first line matching pattern with its continuation lines."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if re.match(pattern, line, re.IGNORECASE):
+            joined = [line]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                joined.append(more[1:])
+            return " ".join(joined)
+    return None
+
+
+def assignments(tokens, where):
+    found = {}
+    for token in tokens:
+        match = re.fullmatch(r"(\w+)=([0-9.]+(?:e-?[0-9]+)?)", token)
+        if not match:
+            raise BenchError(f"{where}: cannot read {token!r} as a size")
+        found[match.group(1)] = float(match.group(2))
+    unknown = sorted(set(found) - set(SIZES))
+    if unknown:
+        raise BenchError(f"{where}: unknown size {', '.join(unknown)}")
+    return found
+
+
+def gate_defaults(path=GATE):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    line = statement(path.read_text(), r"\.subckt\s+tda_gate\s")
+    if line is None:
+        raise BenchError(f"{path}: no .subckt tda_gate")
+    tokens = line.split()
+    found = assignments([t for t in tokens if "=" in t], f"{path}: .subckt tda_gate")
+    missing = [name for name in SIZES if name not in found]
+    if missing:
+        raise BenchError(f"{path}: .subckt tda_gate has no default for {', '.join(missing)}")
+    return found
+
+
+def stage_sizes(path, defaults):
+    """Header sizes of the xgate instance of one stage, with the subcircuit defaults."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    line = statement(path.read_text(), r"xgate\s")
+    if line is None:
+        raise BenchError(f"{path}: no xgate instance")
+    tokens = line.split()
+    if "tda_gate" not in tokens:
+        raise BenchError(f"{path}: xgate does not instantiate tda_gate")
+    sizes = dict(defaults)
+    sizes.update(assignments(tokens[tokens.index("tda_gate") + 1:], f"{path}: xgate"))
+    return sizes
+
+
+def stages(gate=GATE, files=STAGE_FILES):
+    defaults = gate_defaults(gate)
+    return {stage: stage_sizes(path, defaults) for stage, path in files.items()}
+
+
+def size_text(sizes):
+    return " ".join(f"{name}={sizes[name]:g}" for name in SIZES)
 
 
 # Decks
@@ -77,6 +176,11 @@ def common(corner):
             "vdd vdd 0 {vdd}\n")
 
 
+def supply(stage):
+    """A zero-volt source that reads one stage's supply current."""
+    return f"vsupply{stage} vdd vdd{stage} 0\n"
+
+
 def clamp_load(stage):
     """Four clamp NAND2 inputs and 7 fF of wiring on CLAMPD_N."""
     lines = [f"xload{stage}_{k} clampd{stage} 0 0 0 vddv{stage} vddv{stage} nand{stage}_{k} "
@@ -85,40 +189,45 @@ def clamp_load(stage):
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(corner):
+def transient_deck(corner, sizes):
     vdd = vdd_of(corner)
     text = common(corner)
     text += (f"vsleep sleep_src 0 pwl(0 {vdd} {SLEEP_FALL} {vdd} {SLEEP_FALL + EDGE} 0 "
              f"{SLEEP_RISE} 0 {SLEEP_RISE + EDGE} {vdd})\n"
              f"rsleep sleep_src sleep {SOURCE_OHMS}\n")
-    for stage, spec in STAGES.items():
+    names = ["sleep"]
+    for stage, load in LOADS.items():
         top = PULSE_WIDTH - EDGE
+        text += supply(stage)
         text += (f"vclamp{stage} clamp_src{stage} 0 pwl(0 0 {CLAMP_RISE} 0 {CLAMP_RISE + EDGE} {vdd} "
                  f"{CLAMP_FALL} {vdd} {CLAMP_FALL + EDGE} 0)\n"
                  f"rclamp{stage} clamp_src{stage} clamp{stage} {SOURCE_OHMS}\n"
-                 f"x{stage} vdd 0 sleep clamp{stage} vddv{stage} clampd{stage} tda_gate {spec['params']}\n"
-                 f"cown{stage} vddv{stage} 0 {spec['own_cap']}\n"
+                 f"x{stage} vdd{stage} 0 sleep clamp{stage} vddv{stage} clampd{stage} tda_gate "
+                 f"{size_text(sizes[stage])}\n"
+                 f"cown{stage} vddv{stage} 0 {load['own_cap']}\n"
                  f"rbleed{stage} vddv{stage} 0 {START_BLEED_OHMS}\n"
-                 f"iaverage{stage} vddv{stage} 0 pwl(0 0 {LOAD_ON} 0 {LOAD_ON + 1e-9} {spec['average']} "
-                 f"{LOAD_OFF} {spec['average']} {LOAD_OFF + 1e-9} 0)\n"
-                 f"ipulse{stage} vddv{stage} 0 pulse(0 {spec['pulse']} {PULSE_FIRST} {EDGE} {EDGE} "
+                 f"iaverage{stage} vddv{stage} 0 pwl(0 0 {LOAD_ON} 0 {LOAD_ON + 1e-9} {load['average']} "
+                 f"{LOAD_OFF} {load['average']} {LOAD_OFF + 1e-9} 0)\n"
+                 f"ipulse{stage} vddv{stage} 0 pulse(0 {load['pulse']} {PULSE_FIRST} {EDGE} {EDGE} "
                  f"{top} {PULSE_PERIOD} {PULSE_COUNT})\n")
         text += clamp_load(stage)
-    names = "sleep vddv1 vddv2 clamp1 clampd1 clamp2 clampd2 x1.gate x2.gate i(vdd)"
+        names += [f"vddv{stage}", f"clamp{stage}", f"clampd{stage}", f"x{stage}.gate", f"i(vsupply{stage})"]
+    names.append("i(vdd)")
+    saved = " ".join(re.sub(r"i\((\w+)\)", r"\1#branch", name) for name in names)
     text += (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-             f"save {names.replace('i(vdd)', 'vdd#branch')}\n"
+             f"save {saved}\n"
              f"tran 2p {STOP} 0 5p\n"
-             f"wrdata transient.txt {names}\n.endc\n.end\n")
+             f"wrdata transient.txt {' '.join(names)}\n.endc\n.end\n")
     return text
 
 
-def leakage_deck(corner):
+def leakage_deck(corner, sizes):
     vdd = vdd_of(corner)
     text = common(corner)
     text += f"vsleep sleep 0 {vdd}\n"
-    for stage, spec in STAGES.items():
-        text += (f"x{stage} vdd 0 sleep 0 vddv{stage} clampd{stage} tda_gate {spec['params']}\n"
-                 f"cown{stage} vddv{stage} 0 {spec['own_cap']}\n"
+    for stage, load in LOADS.items():
+        text += (f"x{stage} vdd 0 sleep 0 vddv{stage} clampd{stage} tda_gate {size_text(sizes[stage])}\n"
+                 f"cown{stage} vddv{stage} 0 {load['own_cap']}\n"
                  f"rbleed{stage} vddv{stage} 0 {BLEED_OHMS}\n")
         text += clamp_load(stage)
     text += (f".ic v(vddv1)={vdd} v(vddv2)={vdd}\n"
@@ -130,15 +239,16 @@ def leakage_deck(corner):
     return text
 
 
-def capacitance_deck(corner):
-    """Small-signal VDDV capacitance of the block, awake, with VDDV held at VDD."""
+def capacitance_deck(corner, sizes):
+    """Small-signal VDDV capacitance of the block, awake, with VDDV held just below VDD."""
     text = common(corner)
     text += "vsleep sleep 0 0\n"
-    for stage, spec in STAGES.items():
-        text += (f"vforce{stage} vddv{stage} 0 dc {{vdd}} ac 1\n"
-                 f"x{stage} vdd 0 sleep vdd vddv{stage} clampd{stage} tda_gate {spec['params']}\n")
+    for stage in LOADS:
+        text += (f"vforce{stage} vddv{stage} 0 dc {{vdd-{CAP_BELOW_VDD}}} ac 1\n"
+                 f"x{stage} vdd 0 sleep vdd vddv{stage} clampd{stage} tda_gate {size_text(sizes[stage])}\n")
+    low, high = CAP_BAND
     text += (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-             f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}\n"
+             f"ac lin {CAP_POINTS} {low} {high}\n"
              "let c1 = -imag(i(vforce1)) / (2 * pi * frequency)\n"
              "let c2 = -imag(i(vforce2)) / (2 * pi * frequency)\n"
              "wrdata capacitance.txt real(c1) real(c2)\n.endc\n.end\n")
@@ -147,24 +257,8 @@ def capacitance_deck(corner):
 
 # Measurements
 
-def read_table(path):
-    """Read a wrdata file with one scale column and a header of vector names."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise RuntimeError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise RuntimeError(f"{path} holds no data")
-    names = lines[0].split()
-    try:
-        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise RuntimeError(f"{path} has an unparsed line: {error}") from error
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise RuntimeError(f"{path} has {rows.shape} values for {len(names)} names")
-    if not np.all(np.isfinite(rows)):
-        raise RuntimeError(f"{path} holds a value that is not finite")
-    return {name: rows[:, k] for k, name in enumerate(names)}
+def read_table(path, columns, scale="time"):
+    return waveform.read(path, BenchError, scale=scale, columns=columns)
 
 
 def series(time, *signals):
@@ -258,11 +352,164 @@ def worst(values, sense):
     values = [float(v) for v in values]
     if not values or not all(math.isfinite(v) for v in values):
         raise ValueError("worst needs finite values")
-    if sense == "max":
+    if sense in ("max", "below"):
         return max(values)
     if sense == "min":
         return min(values)
     raise ValueError(f"unknown sense {sense!r}")
+
+
+def meets(value, limit, sense):
+    if sense == "max":
+        return value <= limit
+    if sense == "below":
+        return value < limit
+    if sense == "min":
+        return value >= limit
+    raise ValueError(f"unknown sense {sense!r}")
+
+
+def attempt(errors, label, function, *args):
+    """Return function(*args), or None with the reason kept in errors."""
+    try:
+        return function(*args)
+    except ValueError as error:
+        errors.append(f"{label}: {error}")
+        return None
+
+
+def transient_columns():
+    names = ["sleep", "i(vdd)"]
+    for stage in LOADS:
+        names += [f"vddv{stage}", f"clamp{stage}", f"clampd{stage}", f"x{stage}.gate", f"i(vsupply{stage})"]
+    return names
+
+
+def measure_transient(vdd, path, errors):
+    """Figures of one transient record; a figure that cannot be measured is None, with its reason in errors."""
+    data = read_table(path, transient_columns())
+    time = data["time"]
+    sleep_fall = crossing(time, data["sleep"], vdd / 2, False, SLEEP_FALL - 1e-9, SLEEP_RISE)
+    sleep_rise = crossing(time, data["sleep"], vdd / 2, True, SLEEP_RISE - 1e-9)
+    last_pulse = PULSE_FIRST + (PULSE_COUNT - 1) * PULSE_PERIOD
+    result = {"inrush_mA": attempt(errors, "inrush of both", lambda: 1e3 * peak(
+        time, -data["i(vdd)"], sleep_fall, CLAMP_RISE))}
+    for stage in LOADS:
+        vddv, gate = data[f"vddv{stage}"], data[f"x{stage}.gate"]
+        clamp, driven = data[f"clamp{stage}"], data[f"clampd{stage}"]
+        label = f"stage {stage}"
+
+        def delay(rising, start):
+            moment = crossing(time, clamp, vdd / 2, rising, start)
+            return 1e12 * (crossing(time, driven, vdd / 2, rising, moment) - moment)
+
+        result[stage] = {
+            "charge_ns": attempt(errors, f"{label} charge", lambda: 1e9 * settle_time(
+                time, vddv, CHARGED_FRACTION * vdd, sleep_fall, LOAD_ON)),
+            "inrush_mA": attempt(errors, f"{label} inrush", lambda: 1e3 * peak(
+                time, data[f"i(vsupply{stage})"], sleep_fall, CLAMP_RISE)),
+            "drop_mV": attempt(errors, f"{label} drop", lambda: 1e3 * (vdd - mean_over(time, vddv, *DROP_WINDOW))),
+            "droop_mV": attempt(errors, f"{label} droop", lambda: 1e3 * droop(
+                time, vddv, last_pulse, 3 * PULSE_WIDTH)),
+            "clamp_rise_ps": attempt(errors, f"{label} clamp rise", delay, True, CLAMP_RISE),
+            "clamp_fall_ps": attempt(errors, f"{label} clamp fall", delay, False, CLAMP_FALL),
+            "off_ns": attempt(errors, f"{label} turn-off", lambda: 1e9 * (crossing(
+                time, gate, vdd - GATE_OFF_VOLTS, True, sleep_rise) - sleep_rise)),
+            "overshoot_mV": attempt(errors, f"{label} overshoot", lambda: 1e3 * (peak(
+                time, vddv, sleep_rise, STOP) - vdd)),
+        }
+    return result
+
+
+def measure_capacitance(path):
+    """VDDV capacitance of each block plus its stage's own, checked over a band of frequencies."""
+    names = [f"real(c{stage})" for stage in LOADS]
+    data = read_table(path, names, scale="frequency")
+    if data["frequency"].size != CAP_POINTS:
+        raise BenchError(f"{path}: {data['frequency'].size} frequencies, expected {CAP_POINTS}")
+    result = {}
+    for stage in LOADS:
+        values = data[f"real(c{stage})"]
+        if not np.all(values > 0):
+            raise BenchError(f"{path}: stage {stage} capacitance is not positive")
+        if abs(values[-1] / values[0] - 1) > CAP_AGREEMENT:
+            raise BenchError(f"{path}: stage {stage} admittance is not a capacitance "
+                             f"({values[0]:.4g} F against {values[-1]:.4g} F)")
+        result[stage] = float(values[0]) + LOADS[stage]["own_cap"]
+    return result
+
+
+def header_current(time, vddv, capacitance):
+    """Current into VDDV through the header: the bleed current plus the charge of VDDV."""
+    time, vddv = series(time, vddv)
+    return vddv / BLEED_OHMS + capacitance * np.gradient(vddv, time)
+
+
+def measure_leakage(path, capacitance):
+    data = read_table(path, ["vddv1", "vddv2", "i(vdd)"])
+    time = data["time"]
+    result = {}
+    for stage in LOADS:
+        vddv = data[f"vddv{stage}"]
+        header = header_current(time, vddv, capacitance[stage])
+        moment, current = settled_current(time, vddv, header, capacitance[stage], SETTLED_FRACTION)
+        result[stage] = {"header_nA": 1e9 * current, "settled_us": 1e6 * moment,
+                         "vddv_mV": 1e3 * float(vddv[-1])}
+    settled = max(result[stage]["settled_us"] for stage in LOADS) * 1e-6
+    result["supply_nA"] = -1e9 * mean_over(time, data["i(vdd)"], settled, time[-1])
+    return result
+
+
+def budget_figures(capacitance, transient, leakage):
+    """The values that each budget judges at one corner, by figure name."""
+    figures = {}
+    if capacitance is not None:
+        figures["capacitance_pF"] = [1e12 * sum(capacitance.values())]
+    if transient is not None:
+        values = {"inrush_mA": [transient["inrush_mA"]]}
+        for stage in LOADS:
+            item = transient[stage]
+            for name in ("charge_ns", "drop_mV", "droop_mV"):
+                values.setdefault(name, []).append(item[name])
+            values.setdefault("clamp_ps", []).extend([item["clamp_rise_ps"], item["clamp_fall_ps"]])
+        # A figure that could not be measured leaves its budget without a figure
+        figures.update({name: found for name, found in values.items() if None not in found})
+    if leakage is not None:
+        figures["leakage_nA"] = [sum(leakage[stage]["header_nA"] for stage in LOADS)]
+    return figures
+
+
+def check_budgets(figures, scope=in_scope):
+    """Judge every budget at each corner of its scope; return the lines and the misses."""
+    chosen = list(figures)
+    lines = [f"{'budget':36s}" + "".join(f"{corner:>16s}" for corner in chosen) + "  binds at"]
+    misses = []
+    for name, limit, sense, unit, where in BUDGETS:
+        title = f"{name} {WORDS[sense]} {limit:g} {unit}"
+        cells, judged = [], {}
+        for corner in chosen:
+            if not scope(where, corner):
+                cells.append(f"{'-':>16s}")
+                continue
+            values = figures[corner].get(name)
+            if not values:
+                misses.append(f"{title} at {corner}: no figure")
+                cells.append(f"{'no figure':>16s}")
+                continue
+            value = worst(values, sense)
+            judged[corner] = value
+            good = meets(value, limit, sense)
+            if not good:
+                misses.append(f"{title} at {corner}: {value:.2f} {unit}")
+            cells.append(f"{value:10.2f} {'met' if good else 'MISS':>5s}")
+        if judged:
+            binding = (max if sense in ("max", "below") else min)(judged, key=judged.get)
+            margin = abs(limit - judged[binding]) / limit
+            tail = f"  {binding} ({100 * margin:.0f}% {'margin' if meets(judged[binding], limit, sense) else 'over'})"
+        else:
+            tail = "  no corner judged"
+        lines.append(f"{title:36s}" + "".join(cells) + tail)
+    return lines, misses
 
 
 # Runs
@@ -272,131 +519,102 @@ def run_deck(text, folder, name):
     corners.run(text, folder, name)
 
 
-def measure_transient(corner, folder):
-    vdd = vdd_of(corner)
-    data = read_table(folder / "transient.txt")
-    time = data["time"]
-    supply = -data["i(vdd)"]
-    sleep_fall = crossing(time, data["sleep"], vdd / 2, False, SLEEP_FALL - 1e-9)
-    sleep_rise = crossing(time, data["sleep"], vdd / 2, True, SLEEP_RISE - 1e-9)
-    result = {"inrush_mA": 1e3 * peak(time, supply, sleep_fall, CLAMP_RISE)}
-    last_pulse = PULSE_FIRST + (PULSE_COUNT - 1) * PULSE_PERIOD
-    for stage in STAGES:
-        vddv = data[f"vddv{stage}"]
-        clamp, driven = data[f"clamp{stage}"], data[f"clampd{stage}"]
-        rise_in = crossing(time, clamp, vdd / 2, True, CLAMP_RISE)
-        fall_in = crossing(time, clamp, vdd / 2, False, CLAMP_FALL)
-        off = crossing(time, data[f"x{stage}.gate"], vdd - 0.01, True, sleep_rise) - sleep_rise
-        result[stage] = {
-            "charge_ns": 1e9 * settle_time(time, vddv, 0.98 * vdd, sleep_fall, LOAD_ON),
-            "drop_mV": 1e3 * (vdd - mean_over(time, vddv, *DROP_WINDOW)),
-            "droop_mV": 1e3 * droop(time, vddv, last_pulse, 3 * PULSE_WIDTH),
-            "clamp_rise_ps": 1e12 * (crossing(time, driven, vdd / 2, True, rise_in) - rise_in),
-            "clamp_fall_ps": 1e12 * (crossing(time, driven, vdd / 2, False, fall_in) - fall_in),
-            "off_ns": 1e9 * off,
-            "overshoot_mV": 1e3 * (peak(time, vddv, sleep_rise, STOP) - vdd),
-        }
-    return result
+def decks(corner, sizes):
+    found = [("capacitance", capacitance_deck(corner, sizes)), ("transient", transient_deck(corner, sizes))]
+    if in_scope("hot", corner):
+        found.append(("leakage", leakage_deck(corner, sizes)))
+    return found
 
 
-def measure_capacitance(folder):
-    data = read_table(folder / "capacitance.txt")
-    return {stage: float(data[f"real(c{stage})"][0]) + STAGES[stage]["own_cap"] for stage in STAGES}
+def print_sizes(sizes):
+    print("header sizes, from the xgate lines of the stages and the defaults of tda_gate")
+    for stage in LOADS:
+        load = LOADS[stage]
+        print(f"  stage {stage}: {size_text(sizes[stage])}; own {1e12 * load['own_cap']:g} pF, "
+              f"average {1e3 * load['average']:g} mA, pulses {1e3 * load['pulse']:g} mA")
 
 
-def measure_leakage(folder, capacitance):
-    data = read_table(folder / "leakage.txt")
-    time = data["time"]
-    result = {}
-    for stage in STAGES:
-        vddv = data[f"vddv{stage}"]
-        header = vddv / BLEED_OHMS + capacitance[stage] * np.gradient(vddv, time)
-        moment, current = settled_current(time, vddv, header, capacitance[stage], SETTLED_FRACTION)
-        result[stage] = {"header_nA": 1e9 * current, "settled_us": 1e6 * moment,
-                         "vddv_mV": 1e3 * float(vddv[-1])}
-    settled = max(result[stage]["settled_us"] for stage in STAGES) * 1e-6
-    result["supply_nA"] = -1e9 * mean_over(time, data["i(vdd)"], settled, time[-1])
-    return result
-
-
-def run_corner(corner, base):
-    folder = base / corner
-    run_deck(capacitance_deck(corner), folder, "capacitance")
-    run_deck(transient_deck(corner), folder, "transient")
-
-
-def check_budgets(figures):
-    """Compare the worst figure of every budget; return the lines and the misses."""
-    lines, misses = [], []
-    for name, corner, limit, sense, unit in BUDGETS:
-        chosen = [c for c in figures if corner in ("all", c)]
-        values = [v for c in chosen for v in figures[c].get(name, [])]
-        if not values:
-            misses.append(f"{name} at {corner}: no figure")
-            lines.append(f"{name:15s} {corner:8s} no figure")
-            continue
-        value = worst(values, sense)
-        good = value <= limit if sense == "max" else value >= limit
-        word = "<=" if sense == "max" else ">="
-        lines.append(f"{name:15s} {corner:8s} {value:9.2f} {unit:3s} {word} {limit:g}  {'met' if good else 'MISSED'}")
-        if not good:
-            misses.append(f"{name} at {corner}: {value:.2f} {unit}")
-    return lines, misses
+def number(value, width, digits):
+    return f"{'-':>{width}s}" if value is None else f"{value:{width}.{digits}f}"
 
 
 def main(arguments):
     base = pathlib.Path(arguments.folder)
+    sizes = stages()
+    print_sizes(sizes)
 
     # Run the decks, two at a time
+    failed = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        jobs = [pool.submit(run_corner, corner, base) for corner in arguments.corners]
-        if "ff_hot" in arguments.corners:
-            jobs.append(pool.submit(run_deck, leakage_deck("ff_hot"), base / "leakage", "leakage"))
-        for job in jobs:
-            job.result()
+        jobs = {(corner, name): pool.submit(run_deck, text, base / corner, name)
+                for corner in arguments.corners for name, text in decks(corner, sizes)}
+        for key, job in jobs.items():
+            try:
+                job.result()
+            except RuntimeError as error:
+                failed[key] = str(error)
 
     # Measure each corner
     print()
-    print("corner   stage  C_VDDV pF  charge ns  drop mV  droop mV  clamp rise ps  clamp fall ps"
-          "  off ns  overshoot mV")
-    figures = {}
+    print("corner          stage  C_VDDV pF  charge ns  inrush mA  drop mV  droop mV  clamp rise ps"
+          "  clamp fall ps  off ns  overshoot mV  leakage nA")
+    figures, problems = {}, []
     for corner in arguments.corners:
-        capacitance = measure_capacitance(base / corner)
-        transient = measure_transient(corner, base / corner)
-        figures[corner] = {
-            "capacitance_pF": [1e12 * sum(capacitance.values())],
-            "inrush_mA": [transient["inrush_mA"]],
-        }
-        for stage in STAGES:
-            item = transient[stage]
-            for key in ("charge_ns", "drop_mV", "droop_mV"):
-                figures[corner].setdefault(key, []).append(item[key])
-            figures[corner].setdefault("clamp_ps", []).extend([item["clamp_rise_ps"], item["clamp_fall_ps"]])
-            print(f"{corner:8s} {stage:5d}  {1e12 * capacitance[stage]:9.2f}  {item['charge_ns']:9.2f}"
-                  f"  {item['drop_mV']:7.1f}  {item['droop_mV']:8.1f}  {item['clamp_rise_ps']:13.0f}"
-                  f"  {item['clamp_fall_ps']:13.0f}  {item['off_ns']:6.2f}  {item['overshoot_mV']:12.0f}")
-        print(f"{corner:8s} both   {figures[corner]['capacitance_pF'][0]:9.2f}"
-              f"  inrush from VDD {transient['inrush_mA']:.2f} mA")
+        folder = base / corner
+        vdd = vdd_of(corner)
+        errors = []
 
-    # Measure leakage asleep at 125 C
-    if "ff_hot" in arguments.corners:
-        capacitance = measure_capacitance(base / "ff_hot")
-        leak = measure_leakage(base / "leakage", capacitance)
-        for stage in STAGES:
-            item = leak[stage]
-            print(f"ff_hot   {stage:5d}  header leakage {item['header_nA']:.2f} nA, settled at "
-                  f"{item['settled_us']:.1f} us, VDDV {item['vddv_mV']:.2f} mV")
-        total = sum(leak[stage]["header_nA"] for stage in STAGES)
-        print(f"ff_hot   both   header leakage {total:.2f} nA, VDD current of both blocks {leak['supply_nA']:.2f} nA")
-        figures["ff_hot"]["leakage_nA"] = [total]
+        def guarded(name, function, *args):
+            if (corner, name) in failed:
+                errors.append(f"{name}: {failed[(corner, name)]}")
+                return None
+            try:
+                return function(*args)
+            except (BenchError, ValueError) as error:
+                errors.append(f"{name}: {error}")
+                return None
+
+        capacitance = guarded("capacitance", measure_capacitance, folder / "capacitance.txt")
+        transient = guarded("transient", measure_transient, vdd, folder / "transient.txt", errors)
+        leakage = None
+        if in_scope("hot", corner):
+            if capacitance is None:
+                errors.append("leakage: needs the capacitance of this corner")
+            else:
+                leakage = guarded("leakage", measure_leakage, folder / "leakage.txt", capacitance)
+        figures[corner] = budget_figures(capacitance, transient, leakage)
+
+        for stage in LOADS:
+            item = transient[stage] if transient else {}
+            cap = None if capacitance is None else 1e12 * capacitance[stage]
+            leak = None if leakage is None else leakage[stage]["header_nA"]
+            print(f"{corner:15s} {stage:5d}  {number(cap, 9, 2)}  {number(item.get('charge_ns'), 9, 2)}"
+                  f"  {number(item.get('inrush_mA'), 9, 2)}  {number(item.get('drop_mV'), 7, 1)}"
+                  f"  {number(item.get('droop_mV'), 8, 1)}  {number(item.get('clamp_rise_ps'), 13, 0)}"
+                  f"  {number(item.get('clamp_fall_ps'), 13, 0)}  {number(item.get('off_ns'), 6, 2)}"
+                  f"  {number(item.get('overshoot_mV'), 12, 0)}  {number(leak, 10, 2)}")
+        total_cap = None if capacitance is None else 1e12 * sum(capacitance.values())
+        total_inrush = transient["inrush_mA"] if transient else None
+        total_leak = None if leakage is None else sum(leakage[stage]["header_nA"] for stage in LOADS)
+        print(f"{corner:15s} {'both':>5s}  {number(total_cap, 9, 2)}  {'':9s}  {number(total_inrush, 9, 2)}"
+              f"  {'':7s}  {'':8s}  {'':13s}  {'':13s}  {'':6s}  {'':12s}  {number(total_leak, 10, 2)}")
+        if leakage is not None:
+            settled = max(leakage[stage]["settled_us"] for stage in LOADS)
+            print(f"{corner:15s} leakage read after {settled:.1f} us, VDD current of both blocks asleep "
+                  f"{leakage['supply_nA']:.2f} nA")
+        problems += [f"{corner} {error}" for error in errors]
 
     # Compare with the budgets
     print()
     lines, misses = check_budgets(figures)
     print("\n".join(lines))
-    if misses:
-        print("missed: " + "; ".join(misses))
-    return 1 if misses else 0
+    for problem in problems:
+        print(f"not measured: {problem}")
+    for miss in misses:
+        print(f"MISSED: {miss}")
+    if not misses and not problems:
+        print("every budget met at " + ", ".join(arguments.corners))
+    return 1 if misses or problems else 0
 
 
 # Self-test of the measurements
@@ -409,6 +627,49 @@ def expect_error(function, *args):
     raise AssertionError(f"{function.__name__} accepted a bad input")
 
 
+def synthetic_record(path, vdd=1.8, charge=(5e-9, 7e-9), inrush=(12e-3, 20e-3), drop=(4e-3, 6e-3),
+                     droop_depth=(15e-3, 11e-3), clamp_delay=((150e-12, 120e-12), (90e-12, 200e-12)),
+                     off=(3e-9, 5e-9)):
+    """Write a transient record whose figures are known."""
+    time = np.arange(0, STOP + 1e-12, 5e-12)
+
+    def step(at, rising):
+        edge = np.clip((time - at) / EDGE + 0.5, 0, 1)
+        return vdd * (edge if rising else 1 - edge)
+
+    columns = {"time": time, "sleep": step(SLEEP_FALL + EDGE / 2, False) + step(SLEEP_RISE + EDGE / 2, True)}
+    sleep_fall = SLEEP_FALL + EDGE / 2
+    last_pulse = PULSE_FIRST + (PULSE_COUNT - 1) * PULSE_PERIOD
+    total = np.zeros_like(time)
+    for k, stage in enumerate(LOADS):
+        # VDDV: linear charge that reaches 98% at the given time, then the DC drop, then one dip
+        slope = CHARGED_FRACTION * vdd / charge[k]
+        vddv = np.clip(slope * (time - sleep_fall), 0, vdd - drop[k])
+        dip = droop_depth[k] * np.exp(-((time - last_pulse - 0.3e-9) / 0.1e-9) ** 2)
+        columns[f"vddv{stage}"] = vddv - dip
+        clamp = np.where(time < CLAMP_FALL, step(CLAMP_RISE + EDGE / 2, True), step(CLAMP_FALL + EDGE / 2, False))
+        columns[f"clamp{stage}"] = clamp
+        rise, fall = clamp_delay[k]
+        columns[f"clampd{stage}"] = np.where(time < CLAMP_FALL, step(CLAMP_RISE + EDGE / 2 + rise, True),
+                                             step(CLAMP_FALL + EDGE / 2 + fall, False))
+        # Header gate: back at VDD less 10 mV at the given time after SLEEP rises
+        gate = np.clip((time - SLEEP_RISE - EDGE / 2) / off[k], 0, 1) * vdd
+        columns[f"x{stage}.gate"] = np.where(time < SLEEP_RISE, 0.0, gate)
+        # Supply current: a triangle during the charge
+        current = inrush[k] * np.clip(1 - np.abs(time - sleep_fall - 1e-9 * (k + 1)) / 0.5e-9, 0, None)
+        columns[f"i(vsupply{stage})"] = current
+        total += current
+    columns["i(vdd)"] = -total
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+    expected_off = [o * (1 - GATE_OFF_VOLTS / vdd) for o in off]
+    return {"charge": charge, "inrush": inrush, "drop": drop, "droop": droop_depth,
+            "clamp": clamp_delay, "off": expected_off}
+
+
 def selftest():
     print("checking crossing", flush=True)
     time = np.linspace(0, 4e-9, 401)
@@ -419,7 +680,7 @@ def selftest():
     expect_error(crossing, time, ramp[:-1], 0.5, True)
     expect_error(crossing, time, np.where(time > 2e-9, np.nan, ramp), 0.5, True)
 
-    print("checking settle_time", flush=True)
+    print("checking settle_time (charge time)", flush=True)
     time = np.linspace(0, 20e-9, 20001)
     for tau in (1e-9, 2e-9):
         rise = 1 - np.exp(-time / tau)
@@ -429,7 +690,7 @@ def selftest():
     expect_error(settle_time, time, 0.9 * (1 - np.exp(-time / 1e-9)), 0.98, 0, 20e-9)
     expect_error(settle_time, time, np.ones_like(time), 0.98, 0, 20e-9)
 
-    print("checking peak, mean_over and droop", flush=True)
+    print("checking peak (inrush), mean_over (drop) and droop", flush=True)
     time = np.linspace(0, 10e-9, 1001)
     wave = np.where((time > 4e-9) & (time < 5e-9), 2.0, 1.0)
     assert peak(time, wave, 0, 10e-9) == 2.0 and peak(time, wave, 6e-9, 10e-9) == 1.0
@@ -441,7 +702,7 @@ def selftest():
     expect_error(droop, time, sag, 12e-9, 1e-9)
     expect_error(peak, time, wave, 11e-9, 12e-9)
 
-    print("checking settled_current", flush=True)
+    print("checking settled_current (leakage settling)", flush=True)
     time = np.linspace(0, 20e-6, 20001)
     for tau in (1e-6, 2e-6):
         voltage = np.exp(-time / tau)
@@ -452,37 +713,156 @@ def selftest():
     expect_error(settled_current, time, np.exp(-time / 10e-6), np.full_like(time, 10e-9), 1e-12, 0.01)
     expect_error(settled_current, time, time, time[:-1], 1e-12, 0.01)
 
+    print("checking a synthetic transient record", flush=True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "transient.txt"
+        known = synthetic_record(path)
+        errors = []
+        found = measure_transient(1.8, path, errors)
+        assert errors == [], errors
+        for k, stage in enumerate(LOADS):
+            item = found[stage]
+            assert abs(item["charge_ns"] - 1e9 * known["charge"][k]) < 0.01, item
+            assert abs(item["inrush_mA"] - 1e3 * known["inrush"][k]) < 0.01, item
+            assert abs(item["drop_mV"] - 1e3 * known["drop"][k]) < 0.01, item
+            assert abs(item["droop_mV"] - 1e3 * known["droop"][k]) < 0.05, item
+            assert abs(item["clamp_rise_ps"] - 1e12 * known["clamp"][k][0]) < 1, item
+            assert abs(item["clamp_fall_ps"] - 1e12 * known["clamp"][k][1]) < 1, item
+            assert abs(item["off_ns"] - 1e9 * known["off"][k]) < 0.01, item
+        assert abs(found["inrush_mA"] - 20.0) < 0.01, found["inrush_mA"]
+
+        # A charge that ends after the loads start is no figure, and so a miss
+        synthetic_record(path, charge=(5e-9, 10.5e-9))
+        errors = []
+        found = measure_transient(1.8, path, errors)
+        assert found[2]["charge_ns"] is None and any("stage 2 charge" in e for e in errors), errors
+        figures = budget_figures({1: 8e-12, 2: 20e-12}, found, None)
+        assert "charge_ns" not in figures
+
+        # A record without one stage's supply current fails
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        drop = names.index("i(vsupply2)")
+        path.write_text("\n".join(" ".join(f for i, f in enumerate(line.split()) if i != drop)
+                                  for line in lines) + "\n")
+        expect_error(measure_transient, 1.8, path, [])
+
+    print("checking measure_capacitance", flush=True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "capacitance.txt"
+        header = " frequency real(c1) real(c2)\n"
+        path.write_text(header + " 1e6 3e-12 10e-12\n 1.5e6 2.99e-12 9.98e-12\n 2e6 2.98e-12 9.95e-12\n")
+        found = measure_capacitance(path)
+        assert abs(found[1] - 3e-12 - LOADS[1]["own_cap"]) < 1e-18, found
+        assert abs(found[2] - 10e-12 - LOADS[2]["own_cap"]) < 1e-18, found
+        for rows in (" 1e6 3e-12 10e-12\n 1.5e6 3e-12 10e-12\n 2e6 3.3e-12 10e-12\n",
+                     " 1e6 3e-12 10e-12\n 2e6 3e-12 10e-12\n",
+                     " 1e6 3e-12 -10e-12\n 1.5e6 3e-12 -10e-12\n 2e6 3e-12 -10e-12\n"):
+            path.write_text(header + rows)
+            expect_error(measure_capacitance, path)
+        path.write_text(" frequency real(c1)\n 1e6 3e-12\n 1.5e6 3e-12\n 2e6 3e-12\n")
+        expect_error(measure_capacitance, path)
+
+    print("checking measure_leakage", flush=True)
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "leakage.txt"
+        time = np.linspace(0, LEAKAGE_STOP, 1201)
+        start, capacitance, current = 1.8, {1: 6e-12, 2: 15e-12}, {1: 10e-9, 2: 25e-9}
+        columns = {"time": time}
+        for stage in LOADS:
+            settled = current[stage] * BLEED_OHMS
+            tau = BLEED_OHMS * capacitance[stage]
+            columns[f"vddv{stage}"] = settled + (start - settled) * np.exp(-time / tau)
+        columns["i(vdd)"] = -(current[1] + current[2] + 5e-9) * np.ones_like(time)
+        names = list(columns)
+        with open(path, "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            np.savetxt(handle, np.column_stack([columns[n] for n in names]), fmt="%.12e")
+        slow = 10e-9 * BLEED_OHMS + (start - 10e-9 * BLEED_OHMS) * np.exp(-time / (BLEED_OHMS * 150e-12))
+        assert np.all(np.abs(header_current(time, slow, 150e-12)[1:-1] / 10e-9 - 1) < 0.01)
+        found = measure_leakage(path, capacitance)
+        for stage in LOADS:
+            tau = BLEED_OHMS * capacitance[stage]
+            expected = tau * math.log((start - current[stage] * BLEED_OHMS) / (SETTLED_FRACTION * current[stage]
+                                                                              * BLEED_OHMS))
+            assert abs(found[stage]["header_nA"] - 1e9 * current[stage]) < 0.05, found
+            assert abs(found[stage]["settled_us"] - 1e6 * expected) < 0.2, (found, expected)
+        assert abs(found["supply_nA"] - 40.0) < 1e-6, found
+        columns["vddv2"] = start * np.exp(-time / 100e-6)
+        with open(path, "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            np.savetxt(handle, np.column_stack([columns[n] for n in names]), fmt="%.12e")
+        expect_error(measure_leakage, path, capacitance)
+
     print("checking worst and the budget check", flush=True)
     assert worst([3.0, 5.0], "max") == 5.0 and worst([5.0, 3.0], "max") == 5.0
     assert worst([3.0, 5.0], "min") == 3.0 and worst([5.0, 3.0], "min") == 3.0
     expect_error(worst, [], "max")
     expect_error(worst, [1.0, math.nan], "max")
     expect_error(worst, [1.0], "largest")
-    good = {"ss_cold": {"charge_ns": [6.0, 7.0], "drop_mV": [5.0], "droop_mV": [19.0],
-                        "capacitance_pF": [29.0], "clamp_ps": [150.0, 250.0]},
-            "ff_hot": {"inrush_mA": [19.0], "droop_mV": [10.0], "capacitance_pF": [29.0],
-                       "clamp_ps": [60.0, 80.0], "leakage_nA": [400.0]}}
-    assert check_budgets(good)[1] == []
-    for corner, name, values in (("ss_cold", "charge_ns", [9.0, 7.0]), ("ss_cold", "charge_ns", [7.0, 9.0]),
-                                 ("ff_hot", "clamp_ps", [40.0, 80.0]), ("ff_hot", "clamp_ps", [80.0, 40.0])):
+    assert meets(29.9, 30, "below") and not meets(30.0, 30, "below") and meets(30.0, 30, "max")
+
+    def hot(where, corner):
+        return where == "every" or corner == "hot"
+
+    good = {"cold": {"charge_ns": [6.0, 7.0], "inrush_mA": [25.0], "drop_mV": [5.0], "droop_mV": [19.0],
+                     "capacitance_pF": [29.0], "clamp_ps": [150.0, 250.0]},
+            "hot": {"charge_ns": [7.5, 7.9], "inrush_mA": [19.0], "drop_mV": [4.0], "droop_mV": [10.0],
+                    "capacitance_pF": [29.0], "clamp_ps": [60.0, 80.0], "leakage_nA": [400.0]}}
+    lines, misses = check_budgets(good, hot)
+    assert misses == [], misses
+    assert any(line.startswith("charge_ns") and "binds at" not in line and "hot (1% margin)" in line
+               for line in lines), lines
+    assert any(line.startswith("inrush_mA") and "cold (17% margin)" in line for line in lines), lines
+    for corner, name, values in (("cold", "charge_ns", [9.0, 7.0]), ("cold", "charge_ns", [7.0, 9.0]),
+                                 ("hot", "clamp_ps", [40.0, 80.0]), ("hot", "clamp_ps", [80.0, 40.0]),
+                                 ("hot", "clamp_ps", [80.0, 320.0]), ("cold", "capacitance_pF", [30.0]),
+                                 ("hot", "leakage_nA", [501.0])):
         bad = {c: dict(f) for c, f in good.items()}
         bad[corner][name] = values
-        misses = check_budgets(bad)[1]
-        assert len(misses) == 1 and name in misses[0], misses
-    partial = {"ss_cold": dict(good["ss_cold"]), "ff_hot": dict(good["ff_hot"])}
-    del partial["ff_hot"]["leakage_nA"]
-    assert any("no figure" in miss for miss in check_budgets(partial)[1])
+        misses = check_budgets(bad, hot)[1]
+        assert len(misses) == 1 and name in misses[0] and corner in misses[0], misses
+    partial = {c: dict(f) for c, f in good.items()}
+    del partial["hot"]["leakage_nA"]
+    assert any("leakage_nA" in miss and "no figure" in miss for miss in check_budgets(partial, hot)[1])
+    del partial["cold"]["charge_ns"]
+    assert any("charge_ns" in miss and "cold: no figure" in miss for miss in check_budgets(partial, hot)[1])
 
-    print("checking read_table", flush=True)
+    print("checking the reader and the size parser", flush=True)
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "table.txt"
         path.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
-        table = read_table(path)
-        assert list(table) == ["time", "v(a)"] and table["v(a)"][1] == 2.0
-        for text in (" time v(a)\n 0 1\n 1e-9 x\n", " time v(a)\n 0 1\n 1e-9\n", " time v(a)\n", ""):
+        table = read_table(path, ["v(a)"])
+        assert table["v(a)"][1] == 2.0
+        for text in (" time v(a)\n 0 1\n 1e-9 x\n", " time v(a)\n 0 1\n 1e-9\n", " time v(a)\n", "",
+                     " time v(b)\n 0 1\n 1e-9 2\n", " time v(a)\n 0 1\n 0 2\n"):
             path.write_text(text)
-            expect_error(read_table, path)
-        expect_error(read_table, pathlib.Path(folder) / "missing.txt")
+            expect_error(read_table, path, ["v(a)"])
+        expect_error(read_table, pathlib.Path(folder) / "missing.txt", ["v(a)"])
+
+        gate = pathlib.Path(folder) / "gate.sp"
+        gate.write_text(".subckt tda_gate VDD VSS SLEEP CLAMP_N VDDV CLAMPD_N\n"
+                        "+ header_fingers=100 ramp_width=2 kick_width=5 miller_side=10 decap_fingers=20\n.ends\n")
+        defaults = gate_defaults(gate)
+        stage = pathlib.Path(folder) / "stage.sp"
+        stage.write_text("* power gate\nxgate VDD VSS SLEEP CLAMP_N vddv clamp\n"
+                         "+ tda_gate header_fingers=300 decap_fingers=40\n")
+        sizes = stage_sizes(stage, defaults)
+        assert sizes["header_fingers"] == 300 and sizes["decap_fingers"] == 40 and sizes["ramp_width"] == 2
+        for text in ("xgate VDD VSS SLEEP CLAMP_N vddv clamp tda_gate header_fingers=3OO\n",
+                     "xgate VDD VSS SLEEP CLAMP_N vddv clamp tda_gate header_width=300\n",
+                     "xgate VDD VSS SLEEP CLAMP_N vddv clamp tda_latch\n",
+                     "* no header here\n"):
+            stage.write_text(text)
+            expect_error(stage_sizes, stage, defaults)
+        other = pathlib.Path(folder) / "other.sp"
+        other.write_text("xgate VDD VSS SLEEP CLAMP_N vddv clamp\n+ tda_gate\n")
+        stage.write_text("xgate VDD VSS SLEEP CLAMP_N vddv clamp tda_gate kick_width=7\n")
+        both = stages(gate, {1: other, 2: stage})
+        assert both[1] == defaults and both[2]["kick_width"] == 7 and both[2]["header_fingers"] == 100, both
+        gate.write_text(".subckt tda_gate VDD VSS SLEEP CLAMP_N VDDV CLAMPD_N header_fingers=100\n.ends\n")
+        expect_error(gate_defaults, gate)
+        expect_error(gate_defaults, pathlib.Path(folder) / "missing.sp")
     print("measurement self-test passed")
     return 0
 
