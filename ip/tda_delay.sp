@@ -2,9 +2,9 @@
 
 .include tda_logic.sp
 
-.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1
+.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1 wi=1
 * sharp edge into the delay device
-x1 A n1 VDD VSS tda_inv wn=1 wp=2
+x1 A n1 VDD VSS tda_inv wn={wi} wp={2*wi}
 
 * lvt delay NMOS: discharges the fall node F, whose MIM (long paths only) sets T_off, and
 * that delay tracks the latch's tau, which an lvt NMOS also sets
@@ -19,13 +19,13 @@ xr F RST VDD VDD sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr}
 x3 F Y VDD VSS tda_inv wn=1 wp=2
 .ends tda_path
 
-.subckt tda_and2 A B Y VDD VSS
-x1 A B n VDD VSS tda_nand2 wn=1 wp=1
-x2 n Y VDD VSS tda_inv wn=1 wp=2
+.subckt tda_and2 A B Y VDD VSS wa=1
+x1 A B n VDD VSS tda_nand2 wn={wa} wp={wa}
+x2 n Y VDD VSS tda_inv wn={wa} wp={2*wa}
 .ends tda_and2
 
 .subckt tda_delay IN_P IN_N RST_P RST_N CLAMP_N SA RA SB RB CP CN VDD VSS
-+ wn=1 l=0.15 mim=3.5 wrs=1 wrl=1 wc=4
++ wn=4 l=0.6 wi=2 wa=2 mim=3.5 wd=0.42 ld=0.15 wrs=1 wrl=1 wc=4
 * clamp gates
 xcp IN_P CLAMP_N CP VDD VSS tda_nand2 wn={wc} wp={wc}
 xcn IN_N CLAMP_N CN VDD VSS tda_nand2 wn={wc} wp={wc}
@@ -36,17 +36,22 @@ xen CN en VDD VSS tda_inv wn=1 wp=2
 
 * short and long paths of each input; only the long paths carry a MIM, so the short
 * path adds no more latency or mismatch than its gates
-xsp CP RST_P fall_sp sp VDD VSS tda_path wn={wn} l={l} wr={wrs}
-xlp CP RST_P fall_lp lp VDD VSS tda_path wn={wn} l={l} wr={wrl}
-xsn CN RST_N fall_sn sn VDD VSS tda_path wn={wn} l={l} wr={wrs}
-xln CN RST_N fall_ln ln VDD VSS tda_path wn={wn} l={l} wr={wrl}
+xsp CP RST_P fall_sp sp VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi}
+xlp CP RST_P fall_lp lp VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi}
+xsn CN RST_N fall_sn sn VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi}
+xln CN RST_N fall_ln ln VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi}
 xmimp fall_lp VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 xmimn fall_ln VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 
+* gate load beside each long-path MIM, so that the fall node holds device and MIM
+* capacitance in the same proportion as the latch nodes and the capacitor corner cancels
+xgatep VSS fall_lp VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wd} l={ld} ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+xgaten VSS fall_ln VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wd} l={ld} ad={0.29*wd} as={0.29*wd} pd={2*(wd+0.29)} ps={2*(wd+0.29)}
+
 * Each long path is gated by the early tap of the input whose short path drives the same latch,
 * so R falls no later than S at any falling skew and a decided latch never flips during reset.
-xas sp ep SA VDD VSS tda_and2
-xar ln ep RA VDD VSS tda_and2
-xbs sn en SB VDD VSS tda_and2
-xbr lp en RB VDD VSS tda_and2
+xas sp ep SA VDD VSS tda_and2 wa={wa}
+xar ln ep RA VDD VSS tda_and2 wa={wa}
+xbs sn en SB VDD VSS tda_and2 wa={wa}
+xbr lp en RB VDD VSS tda_and2 wa={wa}
 .ends tda_delay

@@ -1,18 +1,18 @@
 * PMOS metastability filter and output buffer
 
-.subckt tda_xor A B OUT DONE_N VDD VSS wpf=0.84 wnf=0.42 wb=1
+.subckt tda_xor A B OUT DONE_N VDD VSS wpf=1.7 lpf=0.7 wnf=1 lnf=0.3 wb=2
 * filter pair: each input drives one source and the other gate
 * lvt lowers the filter threshold, so a latch is seen as decided sooner
 * (stage-2 decision 3.5 ns after IN_P at ss_cold, scripts/characterize.py)
-xpa x B A VDD sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.29*wpf} as={0.29*wpf} pd={2*(wpf+0.29)} ps={2*(wpf+0.29)}
-xpb x A B VDD sky130_fd_pr__pfet_01v8_lvt w={wpf} l=0.35 ad={0.29*wpf} as={0.29*wpf} pd={2*(wpf+0.29)} ps={2*(wpf+0.29)}
+xpa x B A VDD sky130_fd_pr__pfet_01v8_lvt w={wpf} l={lpf} ad={0.29*wpf} as={0.29*wpf} pd={2*(wpf+0.29)} ps={2*(wpf+0.29)}
+xpb x A B VDD sky130_fd_pr__pfet_01v8_lvt w={wpf} l={lpf} ad={0.29*wpf} as={0.29*wpf} pd={2*(wpf+0.29)} ps={2*(wpf+0.29)}
 
 * pull-down stacks in both orders, so A and B see equal loads
 * minimum width: they only hold x low while both latch nodes are high
-xna1 x A na VSS sky130_fd_pr__nfet_01v8 w={wnf} l=0.15 ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
-xna2 na B VSS VSS sky130_fd_pr__nfet_01v8 w={wnf} l=0.15 ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
-xnb1 x B nb VSS sky130_fd_pr__nfet_01v8 w={wnf} l=0.15 ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
-xnb2 nb A VSS VSS sky130_fd_pr__nfet_01v8 w={wnf} l=0.15 ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
+xna1 x A na VSS sky130_fd_pr__nfet_01v8 w={wnf} l={lnf} ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
+xna2 na B VSS VSS sky130_fd_pr__nfet_01v8 w={wnf} l={lnf} ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
+xnb1 x B nb VSS sky130_fd_pr__nfet_01v8 w={wnf} l={lnf} ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
+xnb2 nb A VSS VSS sky130_fd_pr__nfet_01v8 w={wnf} l={lnf} ad={0.29*wnf} as={0.29*wnf} pd={2*(wnf+0.29)} ps={2*(wnf+0.29)}
 
 * output buffer: fan-out of about 4 into a stage-2 hold or a buf_4 input with 20 fF;
 * DONE_N, the inverted filter node, tells stage 2's holds that the latch has decided
