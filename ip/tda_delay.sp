@@ -25,7 +25,7 @@ x2 n Y VDD VSS tda_inv wn={wa} wp={2*wa}
 .ends tda_and2
 
 .subckt tda_delay IN_P IN_N RST_P RST_N CLAMP_N SA RA SB RB CP CN VDD VSS
-+ wn=4 l=0.6 wi=2 wa=2 mim=3.5 wd=0.42 ld=0.15 wrs=1 wrl=1 wc=4
++ wn=4 l=0.6 wi=2 wa=4 mim=3.5 wd=0.42 ld=0.15 wrs=1 wrl=1 wc=6
 * clamp gates
 xcp IN_P CLAMP_N CP VDD VSS tda_nand2 wn={wc} wp={wc}
 xcn IN_N CLAMP_N CN VDD VSS tda_nand2 wn={wc} wp={wc}

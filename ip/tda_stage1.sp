@@ -19,8 +19,8 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 xdelay IN_P IN_N IN_P IN_N clamp sa ra sb rb cp cn vddv VSS tda_delay mim=2.6 wrs=1 wrl=2 wd=6 ld=0.6
 
 * latches: 3 um MIM, tau1 173 ps and 2 tau1 / T_off1 of 5.3 at tt (scripts/characterize.py)
-xlatcha sa ra qa qba vddv VSS tda_latch mim=2.0
-xlatchb sb rb qb qbb vddv VSS tda_latch mim=2.0
+xlatcha sa ra qa qba vddv VSS tda_latch mim=1.0
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=1.0
 
 * metastability filters, straight into the stage-2 holds
 xxora qa qba OUT_P decideda vddv VSS tda_xor

@@ -1,6 +1,6 @@
 * PMOS metastability filter and output buffer
 
-.subckt tda_xor A B OUT DONE_N VDD VSS wpf=1.7 lpf=0.7 wnf=1 lnf=0.3 wb=2
+.subckt tda_xor A B OUT DONE_N VDD VSS wpf=3.4 lpf=0.7 wnf=1 lnf=0.3 wb=3
 * filter pair: each input drives one source and the other gate
 * lvt lowers the filter threshold, so a latch is seen as decided sooner
 * (stage-2 decision 3.5 ns after IN_P at ss_cold, scripts/characterize.py)
