@@ -2,7 +2,7 @@
 
 .include tda_logic.sp
 
-.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1 wi=1
+.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1 wi=1 wo=1
 * sharp edge into the delay device
 x1 A n1 VDD VSS tda_inv wn={wi} wp={2*wi}
 
@@ -16,7 +16,7 @@ xkp F n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 * fall-node reset: RST rises before the discharge starts and falls with the input
 xr F RST VDD VDD sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)}
 
-x3 F Y VDD VSS tda_inv wn=1 wp=2
+x3 F Y VDD VSS tda_inv wn={wo} wp={2*wo}
 .ends tda_path
 
 .subckt tda_and2 A B Y VDD VSS wa=1
@@ -25,7 +25,7 @@ x2 n Y VDD VSS tda_inv wn={wa} wp={2*wa}
 .ends tda_and2
 
 .subckt tda_delay IN_P IN_N RST_P RST_N CLAMP_N SA RA SB RB CP CN VDD VSS
-+ wn=4 l=0.6 wi=2 wa=4 mim=3.5 wd=0.42 ld=0.15 wrs=1 wrl=1 wc=6
++ wn=4 l=0.6 wi=2 wo=2 wa=4 mim=3.5 wd=0.42 ld=0.15 wrs=1 wrl=1 wc=6
 * clamp gates
 xcp IN_P CLAMP_N CP VDD VSS tda_nand2 wn={wc} wp={wc}
 xcn IN_N CLAMP_N CN VDD VSS tda_nand2 wn={wc} wp={wc}
@@ -36,10 +36,10 @@ xen CN en VDD VSS tda_inv wn=1 wp=2
 
 * short and long paths of each input; only the long paths carry a MIM, so the short
 * path adds no more latency or mismatch than its gates
-xsp CP RST_P fall_sp sp VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi}
-xlp CP RST_P fall_lp lp VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi}
-xsn CN RST_N fall_sn sn VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi}
-xln CN RST_N fall_ln ln VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi}
+xsp CP RST_P fall_sp sp VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi} wo={wo}
+xlp CP RST_P fall_lp lp VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi} wo={wo}
+xsn CN RST_N fall_sn sn VDD VSS tda_path wn={wn} l={l} wr={wrs} wi={wi} wo={wo}
+xln CN RST_N fall_ln ln VDD VSS tda_path wn={wn} l={l} wr={wrl} wi={wi} wo={wo}
 xmimp fall_lp VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 xmimn fall_ln VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 

@@ -16,7 +16,7 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 
 * offset delay lines: T_off1 65 ps at tt from a 4 um against a 2 um MIM on the falling node
 * (46 ps at ff_hot, where +-20 ps is 0.44 T_off1; scripts/characterize.py)
-xdelay IN_P IN_N IN_P IN_N clamp sa ra sb rb cp cn vddv VSS tda_delay mim=2.6 wrs=1 wrl=2 wd=6 ld=0.6
+xdelay IN_P IN_N IN_P IN_N clamp sa ra sb rb cp cn vddv VSS tda_delay mim=2.7 wrs=1 wrl=2 wd=6.5 ld=0.6
 
 * latches: 3 um MIM, tau1 173 ps and 2 tau1 / T_off1 of 5.3 at tt (scripts/characterize.py)
 xlatcha sa ra qa qba vddv VSS tda_latch mim=1.0

@@ -20,12 +20,12 @@ xhold IN_P IN_N decideda decidedb clamp hp hn rstp rstn vddv VSS tda_hold
 
 * offset delay lines: T_off2 278 ps at tt from an 8 um MIM, near G1 T_off1 = 4.47 x 65 ps;
 * a 6 um delay PMOS recharges that MIM within the low time at ss_cold (scripts/characterize.py)
-xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=5.05 wrs=2 wrl=16 wn=2 l=0.6 wd=13.5 ld=0.6
+xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=5.2 wrs=2 wrl=16 wn=2 l=0.6 wd=14.3 ld=0.6
 
 * latches: 7.9 um MIM sets the total gain to about 17 at tt on the sweep; the 6 um reset PMOS
 * brings the latch nodes back 0.36 ns before the next input edge at ss_cold (scripts/characterize.py)
-xlatcha sa ra qa qba vddv VSS tda_latch mim=8.8 ws=6
-xlatchb sb rb qb qbb vddv VSS tda_latch mim=8.8 ws=6
+xlatcha sa ra qa qba vddv VSS tda_latch mim=8.5 ws=6
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=8.5 ws=6
 xreseta qa qba rstp rstn vddv tda_latch_reset w=16
 xresetb qb qbb rstn rstp vddv tda_latch_reset w=16
 
