@@ -1,19 +1,20 @@
 * NAND SR latch with MIM loads
 
-* Sizes below come from a block scan of wf, wp and wn at three corners (not kept) and from
-* scripts/characterize.py; stage 2 passes its own mim and ws.
+* Channel sizes are set by matching (scripts/sensitivity.py, doc/sizing.rst) and the MIM by
+* tau (scripts/characterize.py). Stage 2 passes its own mim and ws.
 .subckt tda_latch S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3 mim=3
 * set side: S low holds Q high
-* ws: reset PMOS, recharges the MIM while S is low (recovery 0.82 ns before the next edge at ss_cold, stage 1)
+* ws: reset PMOS, recharges the MIM while S is low
 xsp Q S VDD VDD sky130_fd_pr__pfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
-* wp: feedback PMOS; 0.5 um let 2 tau / T_off fall 26% at ss_cold in the scan, 1 um keeps it within 8%
+* wp, lp: feedback PMOS at 0.3 um, where 1/0.15 um gave 0.43 ps of offset sigma per device (sensitivity run)
 xfp Q QB VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* wn: set NMOS, 2 um for 11 mV sigma(Vth) (gmid_tt.csv) and a full-drive start of the discharge
+* wn, lset: set NMOS, 4/0.3 um for a full-drive start of the discharge and 6 mV sigma(Vth)
 xsn Q S qs VSS sky130_fd_pr__nfet_01v8 w={wn} l={lset} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-* wf: weak lvt feedback NMOS; its regeneration slows at ss_cold as the lvt delay NMOS does
-* (0.5 um: -8% at ss_cold, +4% at ff_hot; 1 um gave -29% at ss_cold in the scan)
+* wf, lfb: lvt feedback NMOS, the deciding device. 2/0.6 um keeps the first cut's W/L with 16 times
+* its gate area (5 mV sigma(Vth) against 20 mV); the delay NMOS that sets T_off uses the same
+* 0.6 um lvt channel, so 2 tau / T_off tracks (within -14% and +11% over the five corners)
 xfn qs QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l={lfb} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-* mim: sets tau (3 um: 173 ps at tt in stage 1; 7.9 um: 664 ps in stage 2)
+* mim: sets tau with the device load (1 um: 207 ps at tt in stage 1, 8.5 um: 719 ps in stage 2)
 xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 
 * reset side, mirror of the set side
@@ -26,7 +27,9 @@ xcqb QB VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 
 * Early reset of a stage-2 latch, from the hold's reset outputs. It starts the
 * recharge of the MIM loads three gates before S and R fall.
-.subckt tda_latch_reset Q QB RST_Q RST_QB VDD w=12
+* 16 um: every stage-2 latch and fall node is back within 0.03% of VDDV at the next input
+* edge at ss_hot (scripts/characterize.py)
+.subckt tda_latch_reset Q QB RST_Q RST_QB VDD w=16
 xq Q RST_Q VDD VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 xqb QB RST_QB VDD VDD sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 .ends tda_latch_reset

@@ -14,11 +14,13 @@
 xgate VDD VSS SLEEP CLAMP_N vddv clamp
 + tda_gate
 
-* offset delay lines: T_off1 65 ps at tt from a 4 um against a 2 um MIM on the falling node
-* (46 ps at ff_hot, where +-20 ps is 0.44 T_off1; scripts/characterize.py)
+* offset delay lines: T_off1 70 ps at tt and 45 ps at ff_cold, the shortest, where the sweep's
+* linearity is 5.5% of full scale (scripts/characterize.py, signoff sim sweep); the gate load
+* keeps 2 tau1 / T_off1 within -4% and +8% of tt
 xdelay IN_P IN_N IN_P IN_N clamp sa ra sb rb cp cn vddv VSS tda_delay mim=2.7 wrs=1 wrl=2 wd=6.5 ld=0.6
 
-* latches: 3 um MIM, tau1 173 ps and 2 tau1 / T_off1 of 5.3 at tt (scripts/characterize.py)
+* latches: the devices carry most of the node capacitance; a 1 um MIM gives tau1 207 ps and
+* G1 of 5.0 at tt (scripts/characterize.py)
 xlatcha sa ra qa qba vddv VSS tda_latch mim=1.0
 xlatchb sb rb qb qbb vddv VSS tda_latch mim=1.0
 

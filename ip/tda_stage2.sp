@@ -18,12 +18,14 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 * input holds: set by the stage-1 edges, released together once both outputs are high
 xhold IN_P IN_N decideda decidedb clamp hp hn rstp rstn vddv VSS tda_hold
 
-* offset delay lines: T_off2 278 ps at tt from an 8 um MIM, near G1 T_off1 = 4.47 x 65 ps;
-* a 6 um delay PMOS recharges that MIM within the low time at ss_cold (scripts/characterize.py)
+* offset delay lines: T_off2 356 ps at tt and 231 ps at ff_cold, where stage 1's full-scale
+* output is 108 ps, so stage 2 sees at most 0.47 T_off2 (scripts/characterize.py). The delay
+* NMOS is the latch's 2/0.6 um feedback device, and the 16 um reset PMOS brings the long fall
+* nodes back within 0.5% of VDDV before the next edge at ss_hot.
 xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=5.2 wrs=2 wrl=16 wn=2 l=0.6 wd=14.3 ld=0.6
 
-* latches: 7.9 um MIM sets the total gain to about 17 at tt on the sweep; the 6 um reset PMOS
-* brings the latch nodes back 0.36 ns before the next input edge at ss_cold (scripts/characterize.py)
+* latches: the 8.5 um MIM sets tau2 to 719 ps and the total gain to 15.3 at tt on the sweep;
+* the early resets start the recharge from the hold's release
 xlatcha sa ra qa qba vddv VSS tda_latch mim=8.5 ws=6
 xlatchb sb rb qb qbb vddv VSS tda_latch mim=8.5 ws=6
 xreseta qa qba rstp rstn vddv tda_latch_reset w=16
