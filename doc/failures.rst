@@ -71,10 +71,78 @@ delay comes from the same long lvt NMOS would follow stage 2 at that crossing be
 at ff_hot_low, against 0.48 for the present PMOS stretch, in a stretch-only run), but not by enough on its own.
 The offset row stays in signoff/pending with the first cut's figure.
 
-Stage 2 not reset in time at ss_cold
-------------------------------------
+Stage 2 not reset in time at ss_cold (first cut)
+------------------------------------------------
 
 With the 3 µm reset PMOS of stage 1, the stage-2 latch outputs at ss_cold were back within 10% of VDD only
 0.15 ns after the stage-2 inputs rose for the next conversion (scripts/characterize.py, ss_cold). The 130 fF MIM
 of stage 2 charges through that PMOS. Stage 2 now uses a 6 µm reset PMOS, and the recovery comes 0.36 ns before
 the next input edge at ss_cold.
+
+Stage 2 lost edges at ss, 1.62 V, 125 °C behind the fixed stretch
+-----------------------------------------------------------------
+
+Stage 2 decided 3.9 ns after IN_P at ss_hot, 0.47 ns after its stretched inputs had fallen, and with
+falling edges up to ±300 ps apart the sequence bench lost 6 of 48 output edges. A fixed stretch cannot follow
+the MIM-loaded regeneration, which is slowest when hot. The stretch was replaced by the stage-2 input holds
+(ip/tda_hold.sp), which release both inputs together only once both stage-2 filters have decided and the
+stage-1 pulses have ended.
+
+Hold release too slow for the next conversion
+---------------------------------------------
+
+The first hold released through a NOR3 of the filter outputs, a NOR2 and a NAND latch, and the latch reset
+waited for H to fall through the clamp gate, the early tap and the AND2. At ss_hot the release came 0.87 ns
+after the decision, and the stage-2 latch nodes were still 1.5% to 14% below VDDV at the next stage-2 input
+edge, so a -20 ps conversion after a +20 ps one came out at -71 ps instead of -440 ps (block run of both stages,
+ss_hot). The release is now one compound keep gate from the filter nodes to each hold latch, each hold drives a
+strong copy of itself (RST) that resets the fall nodes and the latch nodes directly, and the latch nodes
+recover within 0.03% of VDDV at ss_hot (scripts/characterize.py).
+
+Short-path latency used up the stage-2 period
+---------------------------------------------
+
+With a MIM on the rising and the falling node of every delay path, stage 2 took 489 ps from its input edge to
+its latch S input at ss_hot. That latency adds to every decision and left 0.11 ns of busy-time margin at ss_hot
+(scripts/characterize.py). Only the long paths now carry a MIM, sized for T_off alone, and the short paths are
+gates only. The same change shortens the delay that mismatch acts on.
+
+Holds started set after the operating point
+-------------------------------------------
+
+Block benches that tied CLAMP_N high from the start let the operating point choose the state of the hold
+latches. In some runs both holds started set, the first stage-1 pulse then found them stale and blocked itself,
+and the recovery bench at ff_cold failed with no output for its first reference conversion. The sequencer
+always releases the clamps with the inputs low, so the block benches (scripts/characterize.py,
+scripts/sensitivity.py, benches/recovery.py) now release CLAMP_N before the first input edge as well.
+
+Recovery read at the middle of the next edge
+--------------------------------------------
+
+Judged at 10% of the next input edge, the stage-1 short-path fall nodes read 1.06% above VDDV. The reset PMOS
+of stage 1 is gated by the input itself, so its gate was already rising and coupling into a node that has no
+MIM. The recovery is now judged where the next edge starts (2% of its swing), before anything of the next
+conversion reaches the node. Every node was back within 0.01% by then.
+
+A subcircuit parameter named ln
+-------------------------------
+
+Naming the set NMOS length ``ln`` stopped every run with "Expression err: ln", because ngspice takes ``ln`` as
+its natural logarithm in expressions. The parameter is now ``lset`` (and the feedback length ``lfb``).
+
+Long-channel latches and corner tracking
+----------------------------------------
+
+With the latch feedback NMOS and the delay NMOS both on 0.6 µm lvt channels (attempt 2 and 3, below), 2τ/T_off
+of stage 1 rose 15% at ff_cold and that of stage 2 fell 19% at ss_cold. The latch nodes hold gate and MIM
+capacitance, the long-path fall nodes held MIM only, and the two move differently over the corners. A gate
+load on each long-path fall node, beside a smaller MIM, brought the ratio within -4% to +8% (stage 1) and -14%
+to +11% (stage 2) of tt (scripts/characterize.py, five corners).
+
+Linearity at ff_cold with a low stage-2 gain
+--------------------------------------------
+
+To win stage-2 busy time, G2 was lowered to 2.8 with G1 at 5.4, and the sweep at ff_cold read 9.8% of full scale
+against the 8% budget (10% limit). Stage 1's full-scale output then reaches 0.50 of T_off2 at ff_cold and both
+log laws expand together. T_off2 and τ2 were raised by 6% and G1 lowered to 5.0, which gives 5.5% at ff_cold
+(signoff sim sweep at ff_cold).

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import corners  # noqa: E402
 import transfer  # noqa: E402
 
-CORNERS = ["ss_cold", "tt", "ff_hot"]
+CORNERS = ["ss_cold", "ss_hot", "tt", "ff_hot", "ff_cold"]
 
 
 def main():

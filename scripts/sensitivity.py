@@ -961,6 +961,23 @@ def rst_table(caption, heads, body):
     return "\n".join(lines) + "\n"
 
 
+SIZE_TABLE_FLOOR_PS = 0.05
+
+
+def size_table(rows):
+    """Each MOSFET type and size once, with its sigma(Vth) and the largest contribution among its devices."""
+    sizes = {}
+    for row in rows:
+        if row.kind != "device" or row.sigma_unit != "mV":
+            continue
+        key = (row.type, f"{row.w:g}/{row.l:g}")
+        count, sigma, worst = sizes.get(key, (0, row.sigma, 0.0))
+        sizes[key] = (count + 1, sigma, max(worst, row.contribution))
+    table = [(kind, size, count, sigma, worst) for (kind, size), (count, sigma, worst) in sizes.items()
+             if worst >= SIZE_TABLE_FLOOR_PS]
+    return sorted(table, key=lambda entry: -entry[4])
+
+
 def rst(rows, summary):
     run = summary["run"]
     title = f"Offset sensitivity at {summary['corner']}"
@@ -978,6 +995,10 @@ def rst(rows, summary):
              f"{row.sensitivity:+.3f} {row.sensitivity_unit}", f"{row.contribution:.3f}"] for row in largest]
     text.append(rst_table("Largest contributors", ["Device", "Type", "W/L (um)", "Sigma", "Sensitivity",
                                                    "Offset sigma (ps)"], body))
+    body = [[kind, size, str(count), f"{sigma:.3g} mV", f"{worst:.3f}"] for kind, size, count, sigma, worst in size_table(rows)]
+    text.append(rst_table(f"sigma(Vth) from the kit's expression at each MOSFET size, for sizes that carry at least "
+                          f"{SIZE_TABLE_FLOOR_PS:g} ps", ["Type", "W/L (um)", "Devices", "sigma(Vth)",
+                                                          "Largest offset sigma (ps)"], body))
     text.append(f"{summary['cpu']}\n")
     return "\n".join(text)
 
