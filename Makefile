@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate sensitivity sweep $(BENCHES) test signoff results plot clean
+.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot clean
 
 all: logic
 
@@ -45,6 +45,10 @@ gate: venv
 # Offset sensitivity per device and net at one corner: make sensitivity CORNER=tt RUNS=/tmp/sensitivity
 sensitivity: venv
 	$(PYTHON) scripts/sensitivity.py --corner $(CORNER) $(if $(RUNS),--runs $(RUNS)) $(if $(PARTS),--parts $(PARTS))
+
+# Sweep and recovery at the crossings of the specification's ranges, outside CI
+crossings: venv logic
+	$(PYTHON) scripts/crossings.py
 
 # Transfer sweep at one corner, with its table of conversions: make sweep CORNER=ss_cold
 sweep: venv logic

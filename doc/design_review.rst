@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any circuit was built, by working concrete cases
 through it. The table keeps each finding with its failing case, severity, fix and the bench, row or test
-that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan.
+that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan, and
+R13 to R23 from the review of the first transistor-level cut.
 
 .. list-table::
    :header-rows: 1
@@ -24,9 +25,10 @@ that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a s
    * - R2
      - At ss_cold, stage 2 decides after a 2.5 ns input pulse has fallen, and the edge is lost.
      - serious
-     - Stage 2 is a pipeline stage behind a falling-edge stretch, so it resolves while stage 1 resets.
+     - Stage 2 is a pipeline stage. The first cut put it behind a falling-edge stretch; it now holds its own
+       inputs (R13).
      - sweep and sequence count missing edges (rows function, function_typical); sweep prints
-       decision_margin_ns, the time from the latest stage-2 decision to the fall of its inputs
+       stage2_margin_ns
    * - R3
      - At reset the short path falls first, the latch is set the other way for T_off, and a second output edge
        follows.
@@ -105,6 +107,73 @@ that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a s
    * - S3
      - A 2.0 ns input pulse loses the stage-2 edge at ss_cold, and IN_P falling well before IN_N can flip a latch.
      - serious
-     - The input pulses must be at least 2.5 ns high and 1.5 ns low (README, Ports). Each long path is gated by the
-       early tap of the input whose short path drives the same latch.
+     - Each long path is gated by the early tap of the input whose short path drives the same latch, and stage 2
+       holds its own inputs, so the pulse width no longer limits it (README, Ports, after R19).
      - sequence (random falling skew of ±300 ps)
+   * - R13
+     - At ss, 1.62 V, 125 °C stage 2 decided 0.47 ns after its stretched inputs had fallen, and with ±300 ps of
+       falling skew the sequence bench lost 6 of 48 output edges.
+     - serious
+     - ss_hot is a corner of the locked limits. Stage 2 holds its inputs (ip/tda_hold.sp) until both of its
+       filters have decided and the stage-1 pulses have ended. The sweep's inputs fall with skews up to ±300 ps.
+     - sweep at every corner (function), function_mismatch (5 samples at ss_hot), sequence; the sweep prints
+       stage2_margin_ns (0.29 ns at ss_hot in the last block run, doc/sizing.rst)
+   * - R14
+     - At ff, 1.98 V, −40 °C T_off1 is shortest and the linearity reached 9.4% of full scale.
+     - serious
+     - ff_cold is a corner; T_off1 and the stage-2 range are sized there, and a gate load on the stage-1 fall
+       nodes keeps G1 from rising at ff_cold.
+     - sweep at ff_cold (linearity)
+   * - R15
+     - Each device's current mismatch moves the offset by about 40 ps × δ ln I in either stage; enlarging devices
+       in place slowed stage 2 past its stretch.
+     - serious
+     - The offset is budgeted per group and every offset-critical device was enlarged (three recorded attempts,
+       doc/failures.rst); with held inputs no timing races a fixed stretch.
+     - offset (30 samples); make sensitivity (scripts/sensitivity.py, table in doc/sizing.rst)
+   * - R16
+     - The offset row is a sigma about the mean, so a shift common to every sample passes; 1 fF on cp moved the
+       offset by 5.24 ps with every row met.
+     - serious
+     - The project's own row holds the systematic offset within ±1 ps at every corner; cp and cn carry wire
+       estimates.
+     - systematic_offset (sweep.offset_ps); the layout fault comes with the drawn stage 1 (signoff/pending,
+       fault-layout)
+   * - R17
+     - The first layout plan put the two inputs' paths of one role on opposite sides of the axis.
+     - serious
+     - The matched pairs are the two inputs' paths of the same role, each in common centroid with dummies.
+     - not yet covered: stage 1 is not drawn yet (signoff/pending, stage1-layout)
+   * - R18
+     - σ(Vth) was scaled by 1/√(WL) from a 2 µm device, which misses the kit's width and length factor.
+     - moderate
+     - σ(Vth) is read from the kit's expression at each size.
+     - scripts/sensitivity.py (its table in doc/sizing.rst, with a test of the expression at known sizes)
+   * - R19
+     - The README allowed ±300 ps of falling skew but asked for 2.5 ns high and 1.5 ns low.
+     - minor
+     - README Ports asks for at least 2.2 ns high and 1.2 ns low on each input, with the falls within ±300 ps.
+     - README; sweep and sequence drive IN_N 2.2 ns to 2.8 ns high
+   * - R20
+     - With a data-dependent release at ss_hot, the previous conversion leaked into the next through the fall
+       nodes and latch nodes (4.1% linearity against 0.5%).
+     - serious
+     - Each fall node has a reset PMOS, and the holds drive early resets of the latch nodes; every stage-2 latch
+       and fall node must be within 0.5% of VDDV at the next stage-2 input edge.
+     - make characterize (recovery figure at five corners, 0.03% at ss_hot); sweep prints stage2_recovery_pct
+   * - R21
+     - An out-of-range input leaves a stage-2 latch metastable at a corner-dependent input, and a backstop that
+       clears and sets from the same pulse left OUT_P stuck.
+     - serious
+     - A stage-1 pulse that finds the holds stale clears both and blocks its own set until it ends.
+     - recovery at every corner (bisection to the metastable input, then that input, its mirror and lone edges)
+   * - R22
+     - The header charged VDDV in 8.2 ns at ss_hot and drew 26.2 mA at ff_cold.
+     - moderate
+     - Charge budgeted at ss_hot (8 ns), inrush at ff_cold (30 mA); headers resized.
+     - make gate at five corners (6.4 ns, 24.3 mA); wakeup at every corner
+   * - R23
+     - Systematic mismatch of six layout pairs adds with its sign and grows at ss_cold, up to 1.9 ps.
+     - moderate
+     - Each pair is held to about 0.1 ps at ss_cold; a layout report prints the pair capacitances.
+     - not yet covered: stage 1 is not drawn yet (signoff/pending, stage1-layout)

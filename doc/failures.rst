@@ -69,7 +69,73 @@ before it decides, and the output edge is lost (scripts/characterize.py at the c
 capacitance (1 µm MIM), so the capacitor corner no longer cancels in stage 1, and power rose to 2.0 mW at tt. A stretch whose
 delay comes from the same long lvt NMOS would follow stage 2 at that crossing better (0.74 of its ss_cold delay
 at ff_hot_low, against 0.48 for the present PMOS stretch, in a stretch-only run), but not by enough on its own.
-The offset row stays in signoff/pending with the first cut's figure.
+The offset row stayed in signoff/pending with the first cut's figure.
+
+Before attempt 2, the stage-2 holds, the MIM-free short paths and a 4 µm clamp NAND2 were built for timing.
+The sensitivity study (scripts/sensitivity.py, kept since) then predicted 5.6 ps, and 10 mismatch samples
+gave 3.2 ps. Its largest terms were the four lvt feedback NMOS of either stage (about 2.1 ps each).
+
+Attempt 2 (commit "Offset attempt 2") made the latch set NMOS 4/0.3 µm, the feedback NMOS 2/0.6 µm lvt in
+stage 1 and 1/0.3 µm lvt in stage 2, the delay NMOS 4/0.6 µm lvt in stage 1 and 2/0.3 µm lvt in stage 2 (the
+latch's channel in each stage), the AND2s and the first path inverters 2 µm, the filter PMOS 1.7/0.7 µm, its
+pull-down 1/0.3 µm and its buffer 2 µm, and put a 6/0.6 µm gate load beside a 2.6 µm MIM on the stage-1 fall
+nodes. Thirty samples at tt gave 3.04 ps against the study's 2.69 ps, so it missed. Its cost, schematic:
+
+.. list-table:: Attempt 2 (scripts/characterize.py; sweep by signoff sim at each corner, without mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 2τ1/T_off1 against tt
+     - 5.22
+     - +12.0%
+     - −3.1%
+     - +6.9%
+     - −1.8%
+   * - 2τ2/T_off2 against tt
+     - 4.50
+     - −12.6%
+     - +4.7%
+     - +2.2%
+     - +1.0%
+   * - Stage-2 margin (sweep, ns)
+     - 0.74
+     - 0.36
+     - 0.31
+     - 0.82
+     - 0.91
+   * - Power (sweep, mW)
+     - 2.10
+     - 1.70
+     - 1.82
+     - 2.45
+     - 2.75
+   * - Gain, linearity (sweep)
+     - 15.6, 2.0%
+     - 14.9, 1.9%
+     - 15.4, 1.6%
+     - 18.6, 7.1%
+     - 15.6, 2.3%
+
+Its largest terms were now the stage-2 feedback NMOS (1.1 ps each at 1/0.3 µm), the stage-1 filter buffer and
+filter PMOS (0.6 ps each) and the stage-1 delay paths (1.0 ps as a group). Stage 2 could not take the 2/0.6 µm
+feedback of stage 1 as it stood: with a MIM-only fall node its 2τ2/T_off2 fell 19% at ss_cold.
+
+Attempt 3 gave stage 2 the 2/0.6 µm lvt feedback NMOS and the same 2/0.6 µm delay NMOS, with a 14.3/0.6 µm gate
+load beside a 5.2 µm MIM on its fall nodes, and made the filter PMOS 3.4/0.7 µm, the filter buffer 3 µm, the
+AND2s 4 µm, the clamp NAND2 6 µm and the latch feedback PMOS 2/0.3 µm, with the MIMs retuned. Thirty samples
+gave 2.04 ps at that point. The output inverters of the delay paths were then made 2 µm and the filter
+buffer's first inverter 0.3 µm long, and the MIMs retuned again. Thirty samples at tt give 1.76 ps
+(``signoff sim signoff/tda.toml offset --corner tt --samples 30``, schematic), against the study's 1.79 ps, so
+the specification's 2 ps is met on the schematic. The plan's 1.5 ps is not: the stage-1 delay paths (0.78 ps)
+and latches and filters (1.26 ps) are above their budgets (doc/sizing.rst). Its cost is in the table of
+doc/sizing.rst and in the sign-off run of the README: 2τ/T_off within −4% and +8% (stage 1) and −14% and
++11% (stage 2) of tt, a stage-2 margin of 0.29 ns at ss_hot, the smallest, and 2.40 mW at tt against the plan's
+2.1 mW (the limit is 2.5 mW).
 
 Stage 2 not reset in time at ss_cold (first cut)
 ------------------------------------------------

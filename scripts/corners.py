@@ -11,12 +11,21 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined"
 
 
-# Crossings of the specification's ranges, run outside CI on the block benches
+# Crossings of the specification's ranges, run outside CI: low supply at the fast corners,
+# passives against transistors at the slow and fast ones, and the skewed processes at both ends
 CROSSINGS = {
-    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
-    "ss_cold_caplow": {"name": "ss_cold_caplow", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
-    "ff_hot_caphigh": {"name": "ff_hot_caphigh", "process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    "ff_cold_low": {"process": "ff", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    "ss_cold_caplow": {"process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
+    "ss_hot_caplow": {"process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
+    "ff_hot_caphigh": {"process": "ff", "vdd": 1.98, "temp": 125, "res": "high", "cap": "high"},
+    "ff_cold_caphigh": {"process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    "sf_cold": {"process": "sf", "vdd": 1.62, "temp": -40},
+    "sf_hot": {"process": "sf", "vdd": 1.98, "temp": 125},
+    "fs_cold": {"process": "fs", "vdd": 1.62, "temp": -40},
+    "fs_hot": {"process": "fs", "vdd": 1.98, "temp": 125},
 }
+CROSSINGS = {name: dict(corner, name=name) for name, corner in CROSSINGS.items()}
 
 
 def corners():
