@@ -10,7 +10,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -349,20 +348,7 @@ print onoise_total
 
 
 def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise JitterError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise JitterError(f"ngspice exited with {result.returncode} on {deck}")
-    for line in log.splitlines():
-        if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or re.search(r"aborted|timestep too small", line, re.I):
-            raise JitterError(f"ngspice on {deck}: {line.strip()}")
-    return log
+    return waveform.simulate(folder, name, text, JitterError)
 
 
 # Command

@@ -4,8 +4,6 @@
 import dataclasses
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -158,20 +156,7 @@ wrdata {output} {saved}
 # Runs
 
 def simulate(folder, name, text):
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RecoveryError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise RecoveryError(f"ngspice exited with {result.returncode} on {deck_path}")
-    for line in log.splitlines():
-        if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or re.search(r"aborted|timestep too small", line, re.I):
-            raise RecoveryError(f"ngspice on {deck_path}: {line.strip()}")
-    return log
+    return waveform.simulate(folder, name, text, RecoveryError)
 
 
 def read_table(path, columns):

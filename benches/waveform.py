@@ -2,6 +2,8 @@
 
 import math
 import pathlib
+import re
+import subprocess
 
 import numpy as np
 
@@ -67,3 +69,22 @@ def crossings(time, values, threshold, rising):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (threshold - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def simulate(folder, name, text, error):
+    """Run one deck in batch mode in its folder, raising error on a failed run or an ngspice error line."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise error("ngspice is not on PATH") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise error(f"ngspice exited with {result.returncode} on {deck}")
+    for line in log.splitlines():
+        if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or re.search(r"aborted|timestep too small", line, re.I):
+            raise error(f"ngspice on {deck}: {line.strip()}")
+    return log

@@ -89,7 +89,9 @@ XN_DECAP VSS VDDV VSS VSS sky130_fd_pr__nfet_01v8 w={4*decap_fingers} l=4 nf={de
 + pd={2*(4+0.29)*decap_fingers} ps={2*(4+0.29)*decap_fingers}
 
 * clamp driver
-* two inverters into four NAND2 inputs and 7 fF: 169/156 ps at ss_cold, 89/83 ps at ff_cold, rise/fall (gate bench)
+* two inverters: 169/156 ps at ss_cold and 89/83 ps at ff_cold, rise/fall, into the gate bench's four NAND2
+* inputs and 7 fF. The stage clamp nets carry more (two 6 um clamp NAND2 inputs, and in stage 2 the
+* hold gates), which the whole-circuit wakeup bench times but this bench does not model.
 XP_CLAMPA clamp_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN_CLAMPA clamp_b CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP_CLAMPB CLAMPD_N clamp_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,8 +2,11 @@
 
 import os
 import pathlib
-import subprocess
+import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import waveform  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tda.limits.toml"
@@ -75,12 +78,4 @@ def run(deck_text, folder, name="run"):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
-        raise RuntimeError(f"ngspice failed in {folder}: see {name}.log")
-    return log
+    return waveform.simulate(folder, name, deck_text, RuntimeError)

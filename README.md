@@ -79,7 +79,7 @@ stay high for at least 2.2 ns and low for at least 1.2 ns, and the falling edge 
 to ±300 ps from that of IN_P. The benches drive IN_P high for 2.5 ns and IN_N for 2.2 ns to 2.8 ns.
 Stage 1 decides within 1.5 ns of the input edge at every corner, before the earliest fall. Stage 2
 holds its own inputs, so the width of the input pulses does not limit it. The outputs lag the
-inputs by up to about 4.4 ns at ss_hot, so stage 2's decision overlaps the next CLK cycle.
+inputs by up to about 4.3 ns at ss_hot, so stage 2's decision overlaps the next CLK cycle.
 
 ## Power sequence
 
