@@ -117,7 +117,7 @@ R13 to R23 from the review of the first transistor-level cut.
      - ss_hot is a corner of the locked limits. Stage 2 holds its inputs (ip/tda_hold.sp) until both of its
        filters have decided and the stage-1 pulses have ended. The sweep's inputs fall with skews up to ±300 ps.
      - sweep at every corner (function), function_mismatch (5 samples at ss_hot), sequence; the sweep prints
-       stage2_margin_ns (0.29 ns at ss_hot in the last block run, doc/sizing.rst)
+       stage2_margin_ns (0.28 ns at ss_cold and 0.29 ns at ss_hot in the sign-off run)
    * - R14
      - At ff, 1.98 V, −40 °C T_off1 is shortest and the linearity reached 9.4% of full scale.
      - serious

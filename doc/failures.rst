@@ -132,10 +132,50 @@ gave 2.04 ps at that point. The output inverters of the delay paths were then ma
 buffer's first inverter 0.3 µm long, and the MIMs retuned again. Thirty samples at tt give 1.76 ps
 (``signoff sim signoff/tda.toml offset --corner tt --samples 30``, schematic), against the study's 1.79 ps, so
 the specification's 2 ps is met on the schematic. The plan's 1.5 ps is not: the stage-1 delay paths (0.78 ps)
-and latches and filters (1.26 ps) are above their budgets (doc/sizing.rst). Its cost is in the table of
-doc/sizing.rst and in the sign-off run of the README: 2τ/T_off within −4% and +8% (stage 1) and −14% and
-+11% (stage 2) of tt, a stage-2 margin of 0.29 ns at ss_hot, the smallest, and 2.40 mW at tt against the plan's
-2.1 mW (the limit is 2.5 mW).
+and latches and filters (1.26 ps) are above their budgets (doc/sizing.rst). Its cost, schematic:
+
+.. list-table:: Attempt 3 (scripts/characterize.py; sweep from signoff run signoff/tda.toml)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 2τ1/T_off1 against tt
+     - 5.90
+     - +8.2%
+     - −3.6%
+     - +4.9%
+     - +0.4%
+   * - 2τ2/T_off2 against tt
+     - 4.05
+     - −14.2%
+     - +10.7%
+     - −5.6%
+     - +5.1%
+   * - Stage-2 margin (sweep, ns)
+     - 0.68
+     - 0.28
+     - 0.29
+     - 0.78
+     - 0.87
+   * - Power (sweep, mW)
+     - 2.40
+     - 1.91
+     - 2.04
+     - 2.84
+     - 3.22
+   * - Gain, linearity (sweep)
+     - 15.3, 2.5%
+     - 13.3, 3.8%
+     - 16.3, 2.7%
+     - 15.7, 5.5%
+     - 16.6, 1.8%
+
+Against attempt 2 it costs 0.3 mW at tt (2.40 mW against the plan's 2.1 mW; the limit is 2.5 mW) and about
+0.08 ns of stage-2 margin at the slow corners. Attempt 3 is the design.
 
 Stage 2 not reset in time at ss_cold (first cut)
 ------------------------------------------------

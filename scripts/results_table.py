@@ -39,7 +39,13 @@ def table(values_path, limits_path, config_path, run_name):
     with open(values_path, newline="") as handle:
         for entry in csv.DictReader(handle):
             where = entry["where"].split(" temp=")[0].split(",")[0]
-            measured.setdefault(entry["row"], {})[where] = (entry["value"], entry["netlist"])
+            samples = measured.setdefault(entry["row"], {})
+            if " sample " in where:
+                # Keep the worst sample of a row that every sample must meet
+                where = where.split(" sample ")[0]
+                if where in samples and float(samples[where][0]) >= float(entry["value"]):
+                    continue
+            samples[where] = (entry["value"], entry["netlist"])
     if not measured:
         raise SystemExit(f"results_table: {values_path} holds no figure")
 
@@ -55,8 +61,10 @@ def table(values_path, limits_path, config_path, run_name):
         netlists = sorted({netlist for _, netlist in figures.values()})
         note = " (stretch)" if row.get("stretch") else ""
         extra = ""
-        if row.get("samples"):
+        if row.get("samples") and row.get("statistic") == "sigma":
             extra = f", sigma of {row['samples']} samples"
+        elif row.get("samples"):
+            extra = f", worst of {row['samples']} samples"
         if row.get("at", {}).get("temp"):
             extra += f", at {row['at']['temp']} °C"
         lines.append(f"| {row['name']}{note}: {row['about']}{extra} | {limit_text(row)} | "
