@@ -55,8 +55,9 @@ def figures(text, where):
     return found
 
 
-def command(arguments, folder, where, environment=None):
-    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True,
+def command(arguments, folder, where, environment=None, cwd=None):
+    """Run one command, keeping its log in the crossing's folder."""
+    result = subprocess.run(arguments, cwd=cwd or folder, capture_output=True, text=True,
                             env=dict(os.environ, **(environment or {})))
     log = result.stdout + result.stderr
     (pathlib.Path(folder) / f"{where}.log").write_text(log)
@@ -89,9 +90,10 @@ def run_crossing(name, out):
     (folder / "cells.spice").write_text("".join(f".include {stage}\n" for stage in STAGES))
     recovery = folder / "recovery"
     recovery.mkdir(exist_ok=True)
-    text = command([sys.executable, str(ROOT / "benches" / "recovery.py")], ROOT, f"{name}_recovery",
+    text = command([sys.executable, str(ROOT / "benches" / "recovery.py")], folder, "recovery",
                    {"SIGNOFF_DIR": str(recovery), "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": name,
-                    "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice")})
+                    "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice")},
+                   cwd=ROOT)
     result.update({f"recovery_{key}": value for key, value in figures(text, f"{name} recovery").items()})
     progress(f"{name}: done")
     return result
