@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot clean
+.PHONY: all venv layout tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot clean
 
 all: logic
 
@@ -17,8 +17,12 @@ all: logic
 venv: build/venv/.done
 build/venv/.done:
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet numpy matplotlib pytest
+	build/venv/bin/pip install --quiet numpy matplotlib pytest gdstk
 	touch $@
+
+# Stage-1 layout
+layout: venv
+	$(PYTHON) layout/tda_stage1.py
 
 # gm/ID and inverter delay tables
 tables: venv

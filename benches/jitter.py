@@ -48,6 +48,11 @@ TRANSIENT_COLUMNS = ("v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "v(x1.sa)", "
                      "v(x1.qa)", "v(x1.qba)", "v(x1.xxora.x)", "v(x1.vddv)")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
+# Stage 1 is drawn in halves: the first half of latch A stands for its set and reset
+# edges and its filter node. The drawn stage's extracted netlist is flat, with the
+# schematic's flattened names (xa1.set becomes xa1_set).
+INNER = {"v(x1.sa)": ("xa1", "set"), "v(x1.ra)": ("xa1", "reset"), "v(x1.xxora.x)": ("xa1", "xfilter.x")}
+
 
 class JitterError(Exception):
     pass
@@ -193,6 +198,17 @@ def jitter_figures(noise, slew, gain):
 
 # Transient
 
+def inner_nodes(netlist):
+    """Node of each half's inner net in this netlist: (half, path) -> x1.half.path or x1.half_path."""
+    flat = "xa1_set" in pathlib.Path(netlist).read_text()
+    return lambda half, path: f"x1.{half}_{path.replace('.', '_')}" if flat else f"x1.{half}.{path}"
+
+
+def probe_vectors(node):
+    """Saved vector of each transient column."""
+    return [f"v({node(*INNER[name])})" if name in INNER else name for name in TRANSIENT_COLUMNS]
+
+
 def measure_transient(data, vdd):
     """Stage gain, and latch A at the crossing of its deciding node in the conversion nearest zero input."""
     for name in TRANSIENT_COLUMNS:
@@ -274,8 +290,9 @@ vclamp clamp_n 0 {vdd:.6g}
 """
 
 
-def transient_deck(header, netlist, vdd):
+def transient_deck(header, netlist, vdd, node):
     stop = FIRST_EDGE + len(DELTAS) * PERIOD
+    vectors = probe_vectors(node)
     shifts_p = [-delta / 2 for delta in DELTAS]
     shifts_n = [delta / 2 for delta in DELTAS]
     return deck_head("Stage-1 jitter transient", header, netlist, vdd) + f"""
@@ -290,17 +307,17 @@ cloadp out_p 0 {OUTPUT_LOAD:.3g}
 cloadn out_n 0 {OUTPUT_LOAD:.3g}
 
 .control
-save {' '.join(TRANSIENT_COLUMNS)}
+save {' '.join(vectors)}
 tran {STEP / PICO:g}p {stop / NANO:.3f}n 0 {MAX_STEP / PICO:g}p
 set wr_singlescale
 set wr_vecnames
-wrdata transient.dat {' '.join(TRANSIENT_COLUMNS)}
+wrdata transient.dat {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def noise_deck(header, netlist, vdd, frozen, high):
+def noise_deck(header, netlist, vdd, frozen, high, node):
     # Element lines reach the stage's inner nets by their flattened names (x1.qa), so
     # the stage keeps its own sizes and loads. The loop is opened by forcing QB from an
     # ideal source, because the closed latch has no stable point at the crossing and
@@ -322,9 +339,11 @@ x1 in_p in_n out_p out_n sleep clamp_n vdd 0 tda_stage1
 cloadp out_p 0 {OUTPUT_LOAD:.3g}
 cloadn out_n 0 {OUTPUT_LOAD:.3g}
 
-* latch A frozen at the crossing
-vset x1.sa 0 dc {frozen['set']:.6g} ac 1
-vreset x1.ra 0 dc {frozen['reset']:.6g}
+* latch A frozen at the crossing, both halves
+vset {node('xa1', 'set')} 0 dc {frozen['set']:.6g} ac 1
+vset2 {node('xa2', 'set')} 0 dc {frozen['set']:.6g}
+vreset {node('xa1', 'reset')} 0 dc {frozen['reset']:.6g}
+vreset2 {node('xa2', 'reset')} 0 dc {frozen['reset']:.6g}
 vother x1.qba 0 dc {frozen['other']:.6g}
 lhold x1.qa hold {HOLD_INDUCTANCE}
 vhold hold 0 dc {frozen['node']:.6g}
@@ -384,8 +403,12 @@ def run():
              "has no periodic noise analysis and its devices are silent in transient")
 
     # Find the crossing in a transient
-    simulate(folder, "transient", transient_deck(header, netlist, vdd))
-    frozen = measure_transient(read_table(folder / "transient.dat", "time", TRANSIENT_COLUMNS), vdd)
+    node = inner_nodes(netlist)
+    simulate(folder, "transient", transient_deck(header, netlist, vdd, node))
+    table = read_table(folder / "transient.dat", "time", probe_vectors(node))
+    for name, vector in zip(TRANSIENT_COLUMNS, probe_vectors(node)):
+        table[name] = table.pop(vector)
+    frozen = measure_transient(table, vdd)
     progress(f"qa crosses {frozen['node']:.3f} V at {frozen['at'] / NANO:.4f} ns with qba {frozen['other']:.3f} V, "
              f"S {frozen['set']:.3f} V, R {frozen['reset']:.3f} V, filter node {frozen['filter']:.3f} V")
     progress(f"T_off at latch A {frozen['offset_delay'] / PICO:.1f} ps, tau at qa {frozen['tau'] / PICO:.1f} ps, "
@@ -393,7 +416,7 @@ def run():
 
     # Take the node noise at that point
     high = band_top(frozen["tau"])
-    log = simulate(folder, "noise", noise_deck(header, netlist, vdd, frozen, high))
+    log = simulate(folder, "noise", noise_deck(header, netlist, vdd, frozen, high, node))
     printed = read_printed(log, ["v(x1.qb)", "v(x1.qbb)", "i(vhold)", "onoise_total"])
     if abs(printed["v(x1.qb)"] - printed["v(x1.qbb)"]) < vdd / 2:
         raise JitterError(f"latch B did not decide in the noise deck (qb {printed['v(x1.qb)']:.3f} V, "

@@ -2,7 +2,7 @@
 
 .include tda_logic.sp
 
-.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1 wi=1 wo=1
+.subckt tda_path A RST F Y VDD VSS wn=1 l=0.15 wr=1 wi=1 wo=1 wk=0.42
 * sharp edge into the delay device
 x1 A n1 VDD VSS tda_inv wn={wi} wp={2*wi}
 
@@ -11,7 +11,7 @@ x1 A n1 VDD VSS tda_inv wn={wi} wp={2*wi}
 xdn F n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 
 * keeper: holds F high while a clamped stage sees its input high
-xkp F n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp F n1 VDD VDD sky130_fd_pr__pfet_01v8 w={wk} l=0.15 ad={0.29*wk} as={0.29*wk} pd={2*(wk+0.29)} ps={2*(wk+0.29)}
 
 * fall-node reset: RST rises before the discharge starts and falls with the input
 xr F RST VDD VDD sky130_fd_pr__pfet_01v8 w={wr} l=0.15 ad={0.29*wr} as={0.29*wr} pd={2*(wr+0.29)} ps={2*(wr+0.29)}

@@ -2,7 +2,7 @@
 
 * Channel sizes are set by matching (scripts/sensitivity.py, doc/sizing.rst) and the MIM by
 * tau (scripts/characterize.py). Stage 2 passes its own mim and ws.
-.subckt tda_latch S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3 mim=3
+.subckt tda_latch_core S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3
 * set side: S low holds Q high
 * ws: reset PMOS, recharges the MIM while S is low
 xsp Q S VDD VDD sky130_fd_pr__pfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
@@ -14,14 +14,18 @@ xsn Q S qs VSS sky130_fd_pr__nfet_01v8 w={wn} l={lset} ad={0.29*wn} as={0.29*wn}
 * its gate area (5 mV sigma(Vth) against 20 mV); the delay NMOS that sets T_off uses the same
 * 0.6 um lvt channel, so 2 tau / T_off tracks (within -14% and +11% over the five corners)
 xfn qs QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l={lfb} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
-* mim: sets tau with the device load (1 um: 207 ps at tt in stage 1, 8.5 um: 719 ps in stage 2)
-xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 
 * reset side, mirror of the set side
 xrp QB R VDD VDD sky130_fd_pr__pfet_01v8 w={ws} l=0.15 ad={0.29*ws} as={0.29*ws} pd={2*(ws+0.29)} ps={2*(ws+0.29)}
 xgp QB Q VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xrn QB R qr VSS sky130_fd_pr__nfet_01v8 w={wn} l={lset} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xgn qr Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l={lfb} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
+.ends tda_latch_core
+
+.subckt tda_latch S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3 mim=3
+xcore S R Q QB VDD VSS tda_latch_core wn={wn} lset={lset} wf={wf} lfb={lfb} wp={wp} lp={lp} ws={ws}
+* mim: sets tau with the device load (8.5 um: 719 ps in stage 2)
+xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 xcqb QB VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 .ends tda_latch
 

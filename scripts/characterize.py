@@ -88,9 +88,10 @@ STAGE1 = Stage(
     inputs=("v(in_p)", "v(in_n)"),
     held=("v(in_p)", "v(in_n)"),
     outputs=("v(s2p)", "v(s2n)"),
-    latches=(Latch("v(xs1.sa)", "v(xs1.ra)", "v(xs1.qa)", "v(xs1.qba)", "v(s2p)"),
-             Latch("v(xs1.sb)", "v(xs1.rb)", "v(xs1.qb)", "v(xs1.qbb)", "v(s2n)")),
-    fall_nodes=fall_nodes("xs1"),
+    # stage 1 is drawn in halves; the first half of each input stands for both
+    latches=(Latch("v(xs1.xa1.set)", "v(xs1.xa1.reset)", "v(xs1.qa)", "v(xs1.qba)", "v(s2p)"),
+             Latch("v(xs1.xb1.set)", "v(xs1.xb1.reset)", "v(xs1.qb)", "v(xs1.qbb)", "v(s2n)")),
+    fall_nodes=("v(xs1.xa1.fall_s)", "v(xs1.xa1.fall_l)", "v(xs1.xb1.fall_s)", "v(xs1.xb1.fall_l)"),
     supply="v(xs1.vddv)",
 )
 STAGE2 = Stage(

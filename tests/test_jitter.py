@@ -306,7 +306,11 @@ def run_command(tmp_path, mode, transient_data=None, level=10e-9, total=None):
     files = tmp_path / "files"
     files.mkdir()
     data = transient_data if transient_data is not None else transient(step=2 * PS)[0]
-    write_table(files / "transient.dat", {name: data[name] for name in ["time", *jitter.TRANSIENT_COLUMNS]})
+    # the schematic's hierarchical names of the halves' inner nets
+    vectors = jitter.probe_vectors(lambda half, path: f"x1.{half}.{path}")
+    table = {"time": data["time"]}
+    table.update({vector: data[name] for name, vector in zip(jitter.TRANSIENT_COLUMNS, vectors)})
+    write_table(files / "transient.dat", table)
     flat_noise(files / "noise.dat", level)
     if total is None:
         total = level * math.sqrt(jitter.band_top(TAU) - 1e6)
@@ -380,3 +384,22 @@ def test_command_needs_environment(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=env, cwd=ROOT)
     assert result.returncode != 0
     assert "SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in result.stderr
+
+
+# Inner nets of the drawn halves
+
+def test_inner_nodes_follow_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt tda_half IN CLAMP\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt tda_stage1 IN_P\nX0 xa1_set xa1_xfilter_x VSS VSS sky130_fd_pr__nfet_01v8\n.ends\n")
+    assert jitter.inner_nodes(schematic)("xa1", "xfilter.x") == "x1.xa1.xfilter.x"
+    assert jitter.inner_nodes(extracted)("xa1", "xfilter.x") == "x1.xa1_xfilter_x"
+    assert jitter.inner_nodes(extracted)("xa2", "set") == "x1.xa2_set"
+    vectors = jitter.probe_vectors(jitter.inner_nodes(extracted))
+    assert "v(x1.xa1_set)" in vectors and "v(x1.xa1_reset)" in vectors and "v(x1.qa)" in vectors
+
+
+def test_inner_nodes_fail_on_a_missing_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        jitter.inner_nodes(tmp_path / "none.spice")
