@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot clean
+.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot clean
 
 all: logic
 
@@ -58,6 +58,10 @@ sweep: venv logic
 # Any other bench at one corner: make wakeup CORNER=ff_hot
 $(BENCHES): venv logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Stage 1 alone, loaded by stage 2, at one corner: make stage1-offset CORNER=ss_hot
+stage1-offset: venv
+	signoff sim signoff/tda_stage1.toml stage1_offset --corner $(CORNER)
 
 # Unit tests of the measurement and netlist scripts
 test: venv

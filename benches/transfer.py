@@ -27,6 +27,7 @@ OUTPUTS = ("v(out_p)", "v(out_n)")
 STAGE2 = ("s2_p", "s2_n")
 STAGE2_NODES = ("s2_qa", "s2_qba", "s2_qb", "s2_qbb", "s2_fall_sp", "s2_fall_lp", "s2_fall_sn", "s2_fall_ln")
 STAGE2_SUPPLY = "s2_vddv"
+STAGE1_CLAMP = "v(clamp_n)"
 RECOVERY_LIMIT = 0.005
 EDGE_START = 0.02
 ENABLE = "v(en)"
@@ -155,13 +156,14 @@ class Conversions:
         return self.missing | self.extra
 
 
-def find_conversions(data, vdd):
+def find_conversions(data, vdd, outputs=OUTPUTS, after=-math.inf):
+    """Pair the inputs and assign the rising output edges later than after to conversions."""
     times, delta = pair_inputs(rising_edges(data, INPUTS[0], vdd), rising_edges(data, INPUTS[1], vdd))
     period = float(np.median(np.diff(times)))
     progress(f"{len(times)} conversions, spacing {period / NANO:.3f} ns")
 
     # Assign the output edges
-    outputs = [rising_edges(data, name, vdd) for name in OUTPUTS]
+    outputs = [edges[edges > after] for edges in (rising_edges(data, name, vdd) for name in outputs)]
     assignment = assign_edges(times, period, outputs)
     counts = assignment.counts
     missing = (counts[0] == 0) | (counts[1] == 0)
@@ -314,6 +316,39 @@ def measure_sweep(data, vdd):
     return figures
 
 
+def measure_stage1_offset(data, vdd):
+    # Find the clamp release, before the first input
+    released = rising_edges(data, STAGE1_CLAMP, vdd)
+    if len(released) != 1:
+        raise MeasureError(f"{STAGE1_CLAMP} rises {len(released)} times, exactly one clamp release is needed")
+    released = float(released[0])
+    inputs = [rising_edges(data, name, vdd) for name in INPUTS]
+    first_input = min((float(edges[0]) for edges in inputs if len(edges)), default=math.inf)
+    if not released < first_input:
+        raise MeasureError(f"the clamp is released at {released / NANO:.3f} ns, not before the first input edge "
+                           f"at {first_input / NANO:.3f} ns")
+
+    # Leave out the output edges given while clamped, when stage 2 is clamped too
+    clamped = sum(int(np.sum(rising_edges(data, name, vdd) <= released)) for name in STAGE2)
+    progress(f"clamp released at {released / NANO:.3f} ns, {clamped} rising output edges before it")
+    conversions = find_conversions(data, vdd, outputs=STAGE2, after=released)
+
+    # Fit every conversion or none, since a lost edge would move the zero
+    faults = int(conversions.edge_errors.sum()) + conversions.outside_edges
+    if faults:
+        raise MeasureError(f"stage 1 gives {int(conversions.missing.sum())} conversions with a missing edge, "
+                           f"{int(conversions.extra.sum())} with an extra edge and {conversions.outside_edges} "
+                           "edges outside every window, so its line is not fitted")
+    line, _, errors = judge(conversions, against_line=False)
+    return {
+        "offset_ps": line.zero / PICO,
+        "gain": line.slope,
+        "errors": errors,
+        "conversions": len(conversions.times),
+        "clamped_edges": clamped,
+    }
+
+
 def measure_sequence(data, vdd):
     conversions = find_conversions(data, vdd)
     line, linearity, errors = judge(conversions, against_line=True)
@@ -418,7 +453,7 @@ def waveform_path(bench, given):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="transfer.py", description="Transfer figures from a TDA bench's wrdata file.")
     benches = parser.add_subparsers(dest="bench", required=True)
-    for bench in ("sweep", "offset", "sequence", "wakeup"):
+    for bench in ("sweep", "offset", "stage1_offset", "sequence", "wakeup"):
         sub = benches.add_parser(bench)
         sub.add_argument("--file", help=f"waveform file (default $SIGNOFF_DIR/{bench}.dat)")
         sub.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
@@ -430,10 +465,12 @@ def main(argv=None):
     try:
         vdd = supply(args.vdd)
         data = read_wrdata(waveform_path(args.bench, args.file))
-        for name in INPUTS + OUTPUTS:
+        for name in INPUTS + ((*STAGE2, STAGE1_CLAMP) if args.bench == "stage1_offset" else OUTPUTS):
             column(data, name)
         if args.bench in ("sweep", "offset"):
             figures = measure_sweep(data, vdd)
+        elif args.bench == "stage1_offset":
+            figures = measure_stage1_offset(data, vdd)
         elif args.bench == "sequence":
             figures = measure_sequence(data, vdd)
         else:

@@ -444,6 +444,110 @@ def test_wakeup_needs_four_of_each_sign(tmp_path):
         measure("wakeup", write_run(tmp_path / "wakeup.dat", run), gain_min=8, gain_max=32)
 
 
+# Stage 1 alone
+
+STAGE1_SWEEP = np.array([0, 4, -4, 2, -2, 0]) * PS
+STAGE1_COLUMNS = ("v(in_p)", "v(in_n)", "s2_p", "s2_n", "v(clamp_n)")
+
+
+def stage1_run(transfer_function, released=1.5 * NS, glitch=None):
+    """A stage-1 record: its outputs as s2_p and s2_n, the clamp released once, and a pulse on both outputs at glitch."""
+    run = conversion_run(STAGE1_SWEEP, transfer_function, latency=0.9 * NS, out_width=2.2 * NS)
+    run["s2_p"] = run.pop("v(out_p)")
+    run["s2_n"] = run.pop("v(out_n)")
+    del run["v(en)"]
+    run["v(clamp_n)"] = [(released, np.inf)]
+    if glitch is not None:
+        for name in ("s2_p", "s2_n"):
+            run[name].insert(0, (glitch, glitch + 0.12 * NS))
+    return run
+
+
+def measure_stage1(path, vdd=VDD):
+    return transfer.measure_stage1_offset(transfer.read_wrdata(path), vdd)
+
+
+@pytest.mark.parametrize("gain, offset", [(5, 0.6), (2.5, 0.6), (10, -0.9)])
+def test_stage1_known_line(tmp_path, gain, offset):
+    path = write_run(tmp_path / "stage1_offset.dat", stage1_run(line(gain, offset * PS)))
+    figures = measure_stage1(path)
+
+    # The zero is read on the input side, so the output offset of gain times offset must not show
+    assert figures["offset_ps"] == pytest.approx(offset, abs=0.005)
+    assert figures["gain"] == pytest.approx(gain, rel=0.002)
+    assert figures["errors"] == 0
+    assert figures["conversions"] == 6
+    assert figures["clamped_edges"] == 0
+
+
+def test_stage1_outputs_swapped(tmp_path):
+    run = stage1_run(line(5, 0.6 * PS))
+    run["s2_p"], run["s2_n"] = run["s2_n"], run["s2_p"]
+    figures = measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+    assert figures["gain"] == pytest.approx(-5, rel=0.002)
+    assert figures["offset_ps"] == pytest.approx(0.6, abs=0.005)
+
+
+def test_stage1_inputs_swapped(tmp_path):
+    run = stage1_run(line(5, 0.6 * PS))
+    run["v(in_p)"], run["v(in_n)"] = run["v(in_n)"], run["v(in_p)"]
+    figures = measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+    assert figures["gain"] == pytest.approx(-5, rel=0.002)
+    assert figures["offset_ps"] == pytest.approx(-0.6, abs=0.005)
+
+
+def test_stage1_reads_its_own_outputs(tmp_path):
+    # Amplifier outputs of another line beside the stage-1 ones must not be read
+    run = stage1_run(line(5, 0.6 * PS))
+    amplifier = conversion_run(STAGE1_SWEEP, line(16, -2 * PS), latency=2 * NS)
+    run["v(out_p)"], run["v(out_n)"] = amplifier["v(out_p)"], amplifier["v(out_n)"]
+    figures = measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+    assert figures["gain"] == pytest.approx(5, rel=0.002)
+    assert figures["offset_ps"] == pytest.approx(0.6, abs=0.005)
+
+
+def test_stage1_edges_while_clamped(tmp_path):
+    path = write_run(tmp_path / "stage1_offset.dat", stage1_run(line(5, 0.6 * PS), released=2 * NS, glitch=1 * NS))
+    figures = measure_stage1(path)
+    assert figures["clamped_edges"] == 2
+    assert figures["offset_ps"] == pytest.approx(0.6, abs=0.005)
+    assert figures["gain"] == pytest.approx(5, rel=0.002)
+
+
+def test_stage1_edges_after_release_fail(tmp_path):
+    path = write_run(tmp_path / "stage1_offset.dat", stage1_run(line(5, 0.6 * PS), released=1 * NS, glitch=2 * NS))
+    with pytest.raises(transfer.MeasureError, match="2 edges outside every window"):
+        measure_stage1(path)
+
+
+@pytest.mark.parametrize("name, index", [("s2_n", 0), ("s2_p", 3), ("s2_n", 5)])
+def test_stage1_missing_edge_fails(tmp_path, name, index):
+    run = stage1_run(line(5, 0.6 * PS))
+    del run[name][index]
+    with pytest.raises(transfer.MeasureError, match="1 conversions with a missing edge"):
+        measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+
+
+def test_stage1_extra_edge_fails(tmp_path):
+    run = stage1_run(line(5, 0.6 * PS))
+    rise, fall = run["s2_p"][2]
+    run["s2_p"].insert(3, (fall + 0.2 * NS, fall + 0.4 * NS))
+    with pytest.raises(transfer.MeasureError, match="1 with an extra edge"):
+        measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+
+
+@pytest.mark.parametrize("clamp, message", [
+    ([(20 * NS, np.inf)], "not before the first input edge"),
+    ([(1 * NS, 1.5 * NS), (2 * NS, np.inf)], "rises 2 times"),
+    ([], "rises 0 times"),
+])
+def test_stage1_clamp_release(tmp_path, clamp, message):
+    run = stage1_run(line(5, 0.6 * PS))
+    run["v(clamp_n)"] = clamp
+    with pytest.raises(transfer.MeasureError, match=message):
+        measure_stage1(write_run(tmp_path / "stage1_offset.dat", run))
+
+
 # Command line
 
 def test_command_prints_figures(tmp_path):
@@ -464,6 +568,47 @@ def test_command_wakeup(tmp_path):
                         environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["wakeup_ns = 7.1600", "good_conversion = 1"]
+
+
+def test_command_stage1_offset(tmp_path):
+    write_run(tmp_path / "stage1_offset.dat", stage1_run(line(5, 0.6 * PS)))
+    result = run_script("stage1_offset", environment={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["offset_ps = 0.6000", "gain = 5.0000", "errors = 0", "conversions = 6",
+                                          "clamped_edges = 0"]
+    assert "clamp released at 1.500 ns" in result.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing file", "no such file"),
+    ("missing output", r"missing column s2_n"),
+    ("missing clamp", r"missing column v\(clamp_n\)"),
+    ("amplifier record", r"missing column s2_p"),
+    ("garbled line", r":41: unparsed line"),
+    ("short line", r":41: 4 fields, header has 6"),
+])
+def test_command_stage1_offset_fails(tmp_path, case, message):
+    environment = {"SIGNOFF_VDD": "1.8", "SIGNOFF_DIR": str(tmp_path)}
+    path = tmp_path / "stage1_offset.dat"
+    run = stage1_run(line(5, 0.6 * PS))
+    if case == "missing output":
+        del run["s2_n"]
+    elif case == "missing clamp":
+        del run["v(clamp_n)"]
+    elif case == "amplifier record":
+        run = conversion_run(STAGE1_SWEEP, line(16))
+    if case != "missing file":
+        write_run(path, run)
+    if case == "garbled line":
+        garble(path, 40, path.read_text().splitlines()[40].replace("e", "x", 1))
+    elif case == "short line":
+        garble(path, 40, " ".join(path.read_text().splitlines()[40].split()[:4]))
+
+    result = run_script("stage1_offset", environment=environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "transfer: error:" in result.stderr
+    assert re.search(message, result.stderr), result.stderr
 
 
 def good_file(tmp_path):
