@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot clean
+.PHONY: all venv tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) test signoff results plot layout layout-report layout-picture clean
 
 all: logic
 
@@ -73,6 +73,20 @@ results: venv
 
 plot: venv
 	$(PYTHON) scripts/plot_transfer.py
+
+# Stage 1 layout
+layout:
+	$(PYTHON) layout/tda_stage1.py
+
+# Pair capacitances and area of the extracted stage 1
+layout-report: venv layout
+	signoff extract signoff/tda_stage1.toml tda_stage1
+	$(PYTHON) scripts/layout_report.py
+
+# Picture of the drawn stage 1 for the docs, rendered by KLayout's Python
+layout-picture: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) scripts/render_layout.py build/layout/tda_stage1.gds -o doc/layout.png
 
 clean:
 	rm -rf build
