@@ -42,7 +42,9 @@ TAIL_PERIODS = 3
 
 # Search
 WARM_UP = 0.0
-TRIAL_INSTANT = HIGH_TIME
+# A trial reads latch B just before its inputs fall, where its sign is most developed
+TRIAL_LENGTH = 2 * PERIOD
+READ_BEFORE_FALL = 20e-12
 INPUT_TOLERANCE = 0.5e-12
 SCAN_START = 20e-12
 SCAN_STEP = 10e-12
@@ -216,22 +218,22 @@ class Trials:
         self.count += 1
         conversions = [Conversion(WARM_UP), Conversion(delta)]
         start = FIRST_EDGE + PERIOD
-        at = start + TRIAL_INSTANT
         text = deck(f"Recovery trial at {delta / PICO:.6f} ps", self.header, self.netlist, self.vdd,
-                    conversions, at + STEP, TRIAL_PROBES, f"{name}.dat")
+                    conversions, start + TRIAL_LENGTH, TRIAL_PROBES, f"{name}.dat")
         simulate(self.folder, name, text)
         data = read_table(self.folder / f"{name}.dat", TRIAL_PROBES)
-        side, difference = trial_decision(data, self.vdd, delta, at)
+        side, difference, at = trial_decision(data, self.vdd, delta, start)
         progress(f"{name}: input {delta / PICO:10.5f} ps, qb - qbb {difference * 1e3:+9.3f} mV at "
-                 f"{at / NANO:.3f} ns")
+                 f"{at / NANO:.3f} ns, before latch B's inputs fall")
         return side
 
 
-def trial_decision(data, vdd, delta, at):
-    """Sign of qb - qbb at one instant, while latch B's inputs are still high."""
+def trial_decision(data, vdd, delta, start):
+    """Sign of qb - qbb just before latch B's inputs fall in the trial conversion, and that instant.
+
+    Stage 2 holds its inputs, so the previous conversion's latch inputs may still be high at
+    the trial's input edge; the window is the first in which both rise after that edge."""
     time = data["time"]
-    if time[-1] < at:
-        raise RecoveryError(f"the trial ends at {time[-1] / NANO:.3f} ns, before {at / NANO:.3f} ns")
 
     # Check the inputs of the trial conversion
     edges_p = waveform.crossings(time, data[IN_P], vdd / 2, rising=True)
@@ -244,15 +246,30 @@ def trial_decision(data, vdd, delta, at):
                             f"{delta / PICO:.4f} ps was driven")
 
     # The latch resets once its inputs fall, so its sign is read before that
+    rises = []
     for name in LATCH_B_INPUTS:
-        level = float(np.interp(at, time, data[name]))
-        if level < vdd / 2:
-            raise RecoveryError(f"{name} is at {level:.3f} V at {at / NANO:.3f} ns, so latch B is not "
-                                "deciding at the instant it is read")
+        edges = waveform.crossings(time, data[name], vdd / 2, rising=True)
+        edges = edges[edges > start]
+        if not len(edges):
+            raise RecoveryError(f"{name} never rises after the trial's input edge at {start / NANO:.3f} ns, "
+                                "so latch B is never deciding in the trial")
+        rises.append(edges[0])
+    opened = max(rises)
+    # near the metastable input the latch may still be deciding when the trial ends; it is read there
+    falls = [time[-1] + READ_BEFORE_FALL - STEP]
+    for name in LATCH_B_INPUTS:
+        edges = waveform.crossings(time, data[name], vdd / 2, rising=False)
+        edges = edges[edges > opened]
+        if len(edges):
+            falls.append(edges[0])
+    at = min(falls) - READ_BEFORE_FALL
+    if at <= opened:
+        raise RecoveryError(f"latch B's inputs are both high only from {opened / NANO:.4f} to "
+                            f"{min(falls) / NANO:.4f} ns, too short to read")
     difference = float(np.interp(at, time, data[LATCH_B[0]] - data[LATCH_B[1]]))
     if difference == 0:
         raise RecoveryError(f"qb and qbb are equal at {at / NANO:.3f} ns, so the trial has no sign")
-    return (1 if difference > 0 else -1), difference
+    return (1 if difference > 0 else -1), difference, at
 
 
 # Judged run

@@ -10,9 +10,7 @@
 * halves on both sides of the centre. The halves of one input share the input, the
 * latch nodes and the output, and nothing else, so no wire joins their inner nodes.
 * LONG_OTHER is the other input's long path of the same side of the row.
-* MIM_NODE is the latch node that carries this half's latch MIM (Q or QB): a 1 um MIM
-* is the smallest, so each latch node keeps one whole MIM, in one of its halves.
-.subckt tda_half IN CLAMP LONG_OTHER LONG Q QB MIM_NODE OUT VDD VSS
+.subckt tda_half IN CLAMP LONG_OTHER LONG Q QB OUT VDD VSS
 
 * clamp gate and early tap
 xclamp IN CLAMP c VDD VSS tda_nand2 wn=3 wp=3
@@ -29,9 +27,9 @@ xload VSS fall_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.6 ad=0.9425 as=0
 xset short early set VDD VSS tda_and2 wa=2
 xreset LONG_OTHER early reset VDD VSS tda_and2 wa=2
 
-* latch half and its MIM
+* latch half; the drawn latch nodes carry about 25 fF of wiring each, more than the 1 um
+* MIM that the schematic once held, so the latch has no MIM of its own
 xlatch set reset Q QB VDD VSS tda_latch_core wn=2 wf=1 wp=1 ws=1.5
-xmimq MIM_NODE VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * metastability filter half
 xfilter Q QB OUT done VDD VSS tda_xor wpf=1.7 wnf=0.5 wb=1.5

@@ -17,13 +17,13 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 * keeps 2 tau1 / T_off1 within -4% and +8% of tt
 * latches: the devices carry most of the node capacitance; a 1 um MIM on each node gives
 * tau1 207 ps and G1 of 5.0 at tt (scripts/characterize.py)
-xa1 IN_P clamp ln_1 lp_1 qa qba qa OUT_P vddv VSS tda_half
-xb1 IN_N clamp lp_1 ln_1 qb qbb qb OUT_N vddv VSS tda_half
-xb2 IN_N clamp lp_2 ln_2 qb qbb qbb OUT_N vddv VSS tda_half
-xa2 IN_P clamp ln_2 lp_2 qa qba qba OUT_P vddv VSS tda_half
+xa1 IN_P clamp ln_1 lp_1 qa qba OUT_P vddv VSS tda_half
+xb1 IN_N clamp lp_1 ln_1 qb qbb OUT_N vddv VSS tda_half
+xb2 IN_N clamp lp_2 ln_2 qb qbb OUT_N vddv VSS tda_half
+xa2 IN_P clamp ln_2 lp_2 qa qba OUT_P vddv VSS tda_half
 
 * dummy halves at both ends of the row, inputs held low, so that every matched half has
 * the same neighbours on both sides
-xd1 VSS clamp xd1_LONG xd1_LONG xd1_Q xd1_QB xd1_Q xd1_OUT vddv VSS tda_half
-xd2 VSS clamp xd2_LONG xd2_LONG xd2_Q xd2_QB xd2_QB xd2_OUT vddv VSS tda_half
+xd1 VSS clamp VSS xd1_LONG xd1_Q xd1_QB xd1_OUT vddv VSS tda_half
+xd2 VSS clamp VSS xd2_LONG xd2_Q xd2_QB xd2_OUT vddv VSS tda_half
 .ends tda_stage1

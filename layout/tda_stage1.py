@@ -543,25 +543,21 @@ class Column:
 
 # Half circuit of stage 1 (ip/tda_half.sp), one column
 
-COLUMN_WIDTH = 6.5
+COLUMN_WIDTH = 7.2
 
 
 def half_rows():
     n, p = "n", "p"
-    clamp = Row([
+    clamp_short = Row([
         Device(n, 0.4, 3, [0.15, 0.15], ["c", None, "VSS"], ["IN", "CLAMP"]),
-        Device(n, 2.75, 0.5, [0.15], ["VSS", "early"], ["c"]),
+        Device(n, 2.75, 1, [0.15], ["VSS", "n1s"], ["c"]),
+        Device(n, 3.8, 2, [0.6], ["fall_s", "VSS"], ["n1s"], "lvtn"),
+        Device(n, 5.9, 1, [0.15], ["VSS", "short"], ["fall_s"]),
         Device(p, 0.4, 1.5, [0.15] * 4, ["VDD", "c", "VDD", "c", "VDD"], ["IN", "CLAMP", "CLAMP", "IN"]),
-        Device(p, 2.75, 1, [0.15], ["VDD", "early"], ["c"]),
-    ])
-    short = Row([
-        Device(n, 0.4, 1, [0.15], ["VSS", "n1s"], ["c"]),
-        Device(n, 1.45, 2, [0.6], ["fall_s", "VSS"], ["n1s"], "lvtn"),
-        Device(n, 3.55, 1, [0.15], ["VSS", "short"], ["fall_s"]),
-        Device(p, 0.4, 2, [0.15], ["VDD", "n1s"], ["c"]),
-        Device(p, 1.45, 0.42, [0.15], ["VDD", "fall_s"], ["n1s"]),
-        Device(p, 2.5, 0.5, [0.15], ["fall_s", "VDD"], ["IN"]),
-        Device(p, 3.55, 2, [0.15], ["VDD", "short"], ["fall_s"]),
+        Device(p, 2.75, 2, [0.15], ["VDD", "n1s"], ["c"]),
+        Device(p, 3.8, 0.42, [0.15], ["VDD", "fall_s"], ["n1s"]),
+        Device(p, 4.85, 0.5, [0.15], ["fall_s", "VDD"], ["IN"]),
+        Device(p, 5.9, 2, [0.15], ["VDD", "short"], ["fall_s"]),
     ])
     long = Row([
         Device(n, 0.4, 1, [0.15], ["VSS", "n1l"], ["c"]),
@@ -574,10 +570,12 @@ def half_rows():
         Device(p, 5.3, 2, [0.15], ["VDD", "LONG"], ["fall_l"]),
     ])
     gates = Row([
-        Device(n, 0.4, 2, [0.15, 0.15, 0.15], ["nset", None, "VSS", "set"], ["short", "early", "nset"]),
-        Device(n, 2.9, 2, [0.15, 0.15, 0.15], ["nreset", None, "VSS", "reset"], ["LONG_OTHER", "early", "nreset"]),
-        Device(p, 0.4, 2, [0.15] * 4, ["VDD", "nset", "VDD", "set", "VDD"], ["short", "early", "nset", "nset"]),
-        Device(p, 2.9, 2, [0.15] * 4, ["VDD", "nreset", "VDD", "reset", "VDD"],
+        Device(n, 0.4, 0.5, [0.15], ["VSS", "early"], ["c"]),
+        Device(n, 1.45, 2, [0.15, 0.15, 0.15], ["nset", None, "VSS", "set"], ["short", "early", "nset"]),
+        Device(n, 3.8, 2, [0.15, 0.15, 0.15], ["nreset", None, "VSS", "reset"], ["LONG_OTHER", "early", "nreset"]),
+        Device(p, 0.4, 1, [0.15], ["VDD", "early"], ["c"]),
+        Device(p, 1.45, 2, [0.15] * 4, ["VDD", "nset", "VDD", "set", "VDD"], ["short", "early", "nset", "nset"]),
+        Device(p, 3.8, 2, [0.15] * 4, ["VDD", "nreset", "VDD", "reset", "VDD"],
                ["LONG_OTHER", "early", "nreset", "nreset"]),
     ])
     latch = Row([
@@ -596,25 +594,24 @@ def half_rows():
         Device(p, 3.4, 3, [0.3], ["done", "VDD"], ["x"]),
         Device(p, 4.55, 3, [0.15, 0.15], ["OUT", "VDD", "OUT"], ["done", "done"]),
     ])
-    return [clamp, short, long, gates, latch, filter_row]
+    return [clamp_short, long, gates, latch, filter_row]
 
 
 # Bus channels above rows (by row index); each pair's lines lie side by side, so that
 # each line has the other on one side and open space on the other
 CHANNELS = {
     0: [("IN", 0), ("CLAMP", 0), ("IN", 1)],
-    2: [("VSS", 0), ("LONG", 0), ("LONG", 1), ("VSS", 1)],
-    4: [("VSS", 2), ("Q", 0), ("Q", 1), ("VSS", 3), ("QB", 0), ("QB", 1), ("VSS", 4)],
-    5: [("VSS", 5), ("OUT", 0), ("OUT", 1), ("VSS", 6)],
+    1: [("VSS", 0), ("LONG", 0), ("LONG", 1), ("VSS", 1)],
+    3: [("VSS", 2), ("Q", 0), ("Q", 1), ("VSS", 3), ("QB", 0), ("QB", 1), ("VSS", 4)],
+    4: [("VSS", 5), ("OUT", 0), ("OUT", 1), ("VSS", 6)],
 }
 BUS_WIDTH = 0.4
-# x and side of each MIM
+# x and side of the long path's MIM
 LONG_MIM = (0.8, 1.91)
-LATCH_MIM = (0.8, 1.0)
 
 
-def half_column(name, mim_node):
-    """One column of stage 1 whose latch MIM sits on mim_node (Q or QB)."""
+def half_column(name):
+    """One column of stage 1, drawn once and placed six times."""
     column = Column(name, COLUMN_WIDTH, half_rows(), CHANNELS)
     for index, lines in CHANNELS.items():
         for net, number in lines:
@@ -623,11 +620,8 @@ def half_column(name, mim_node):
                 if net == "LONG":
                     column.extend("LONG_OTHER", (net, number))
     x, side = LONG_MIM
-    ground = column.add_mim("fall_l", x, side, 2)
-    column.anchor[ground] = 0.5
-    x, side = LATCH_MIM
-    ground = column.add_mim(mim_node, x, side, 4)
-    column.assign_lanes(fixed={"VSS_1": 0.5, "VSS_2": 0.5})
+    column.add_mim("fall_l", x, side, 1)
+    column.assign_lanes(fixed={"VSS_1": 0.5})
     column.place()
     column.draw()
     return column
@@ -1074,8 +1068,7 @@ def via_row(lay, x, y, lower, upper, width, count):
 
 def draw_core(lay, x0, y0):
     """Place the columns with their buses and supply straps; returns port positions."""
-    plain = half_column("tda_half_q", "Q")
-    other = half_column("tda_half_qb", "QB")
+    plain = other = half_column("tda_half")
     width = COLUMN_WIDTH
     left = x0 + SIDE_STRAPS
     # Every column is a translated copy, and a dummy half closes each end of the row,
@@ -1097,18 +1090,10 @@ def draw_core(lay, x0, y0):
                                                                               and local != "CLAMP"):
                 lay.label("met1", origin + x, y0 + y, f"{instance}_{SCHEMATIC_NAMES.get(local, local)}")
         if nets is None:
-            # tie the dummy's input and clamp to the ground wall, and its latch input to its own long path
-            wall = origin if instance == "xd1" else origin + width
-            x, y = origin + column.lanes["IN"], y0 + column.lines[("IN", 0)]
-            lay.up(x, y, "met3")
-            lay.hwire("met3", y, min(wall, x) - 0.25, max(wall, x) + 0.25, BUS_WIDTH)
-            lay.up(wall, y, "met3")
+            # tie the dummy's input and its other long-path input to a ground rail that their lanes cross
+            for local, row in (("IN", 1), ("LONG_OTHER", 2)):
+                lay.up(origin + column.lanes[local], y0 + column.rows[row].y0 + 0.205, "met2")
             lanes.setdefault("CLAMP", []).append((origin + column.lanes["CLAMP"], "CLAMP"))
-            y = y0 + column.lines[("LONG", 0)]
-            ends = sorted((origin + column.lanes["LONG"], origin + column.lanes["LONG_OTHER"]))
-            for x in ends:
-                lay.up(x, y, "met3")
-            lay.hwire("met3", y, ends[0] - 0.25, ends[1] + 0.25, BUS_WIDTH)
             continue
         for local, lane in column.lanes.items():
             net = nets.get(local, local)
@@ -1127,7 +1112,7 @@ def draw_core(lay, x0, y0):
             spans.setdefault(net, (y, []))[1].append(x)
     groups = [("IN_P", "IN_N"), ("qa", "qb"), ("qba", "qbb"), ("OUT_P", "OUT_N"), ("CLAMP",),
               ("lp_1", "ln_1"), ("lp_2", "ln_2")]
-    # each line covers the whole of every column it serves, so that no column sees a line end
+    # each line covers the whole of every column it serves
     for group in groups:
         low, high = left + width + 0.2, left + 5 * width - 0.2
         if group == ("CLAMP",):

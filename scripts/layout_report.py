@@ -30,11 +30,11 @@ PAIRS = (
     + halves("fall_l", "long-path fall node", 0.08)
     + halves("reset", "reset input", 0.08)
     + halves("early", "early tap")
-    + halves("n1s", "short-path first node")
-    + halves("n1l", "long-path first node")
+    + halves("xshort_n1", "short-path first node")
+    + halves("xlong_n1", "long-path first node")
     + halves("short", "short-path output")
     + [("long output, side 1", "lp_1", "ln_1", None), ("long output, side 2", "lp_2", "ln_2", None)]
-    + halves("x", "filter node")
+    + halves("xfilter_x", "filter node")
     + halves("done", "filter done")
     + [("input", "IN_P", "IN_N", None), ("output", "OUT_P", "OUT_N", None)]
 )

@@ -70,6 +70,8 @@ SKIPPED_BLOCKS = {"tda_gate": "power gate (header, decap, sleep and kick control
 BLOCK_GROUPS = {"tda_delay": "delay paths", "tda_latch": "latches", "tda_latch_reset": "latches",
                 "tda_xor": "filters", "tda_hold": "holds"}
 CLAMP_BLOCK = "tda_delay"
+HALF_BLOCK = "tda_half"
+HALF_GROUPS = {"tda_nand2": "clamps", "tda_latch_core": "latches", "tda_xor": "filters"}
 CLAMP_PORT = "clamp_n"
 
 # Offset budgets (ps) and the groups each one covers
@@ -429,6 +431,13 @@ def stage_group(device, stage, library):
     block = device.chain[1]
     if block.cell in SKIPPED_BLOCKS:
         return None
+    if block.cell == HALF_BLOCK:
+        # stage 1 is drawn in halves: the part of the half gives the group, and a dummy
+        # half, whose input is held at ground, is static
+        if block.ports[0] == block.ports[-1]:
+            return None
+        part = device.chain[2].cell if len(device.chain) > 3 else ""
+        return f"{stage} {HALF_GROUPS.get(part, 'delay paths')}"
     if block.cell == CLAMP_BLOCK:
         ports = library[CLAMP_BLOCK].ports
         if CLAMP_PORT not in ports:

@@ -98,41 +98,67 @@ def pulses(time, edges, high=VDD, ramp=RAMP):
     return high * value
 
 
-def trial_data(delta, difference, measured=None, latch_fall=None):
+def trial_data(delta, difference, measured=None, latch_fall=None, latch_rise=True):
     measured = delta if measured is None else measured
-    at = recovery.FIRST_EDGE + recovery.PERIOD + recovery.TRIAL_INSTANT
-    time = np.arange(0, at + 2 * GRID, GRID)
+    start = recovery.FIRST_EDGE + recovery.PERIOD
+    time = np.arange(0, start + recovery.TRIAL_LENGTH, GRID)
     rises_p = [recovery.FIRST_EDGE, recovery.FIRST_EDGE + recovery.PERIOD - measured / 2]
     rises_n = [recovery.FIRST_EDGE, recovery.FIRST_EDGE + recovery.PERIOD + measured / 2]
     data = {"time": time}
     data["v(in_p)"] = pulses(time, [(rise, rise + recovery.HIGH_TIME) for rise in rises_p])
     data["v(in_n)"] = pulses(time, [(rise, rise + recovery.HIGH_TIME) for rise in rises_n])
-    fall = at + 0.5 * NS if latch_fall is None else latch_fall
+    fall = start + 3.0 * NS if latch_fall is None else latch_fall
+    # the warm-up's latch inputs are still held at the trial's input edge, as stage 2 holds them
     for name in recovery.LATCH_B_INPUTS:
-        data[name] = pulses(time, [(rises_p[1] + LATCH_DELAY, fall)])
-    data["v(xs2.qb)"] = np.full_like(time, 1.0 + difference / 2)
-    data["v(xs2.qbb)"] = np.full_like(time, 1.0 - difference / 2)
-    return data, at
+        trial = [(rises_p[1] + LATCH_DELAY, fall)] if latch_rise else []
+        data[name] = pulses(time, [(rises_p[0] + LATCH_DELAY, start + 0.4 * NS)] + trial)
+    # the latch develops its sign late, so a read at the trial's input edge would see none
+    late = np.clip((time - (fall - 0.5 * NS)) / (0.1 * NS), 0, 1)
+    data["v(xs2.qb)"] = 1.0 + late * difference / 2
+    data["v(xs2.qbb)"] = 1.0 - late * difference / 2
+    return data, start
 
 
 @pytest.mark.parametrize("difference, side", [(0.003, 1), (-0.003, -1)])
 def test_trial_sign(difference, side):
-    data, at = trial_data(48 * PS, difference)
-    found, value = recovery.trial_decision(data, VDD, 48 * PS, at)
+    data, start = trial_data(48 * PS, difference)
+    found, value, at = recovery.trial_decision(data, VDD, 48 * PS, start)
     assert found == side
-    assert value == pytest.approx(difference)
+    assert value == pytest.approx(difference, rel=0.02)
+    assert at == pytest.approx(start + 3.0 * NS - recovery.READ_BEFORE_FALL, abs=2 * GRID)
 
 
-def test_trial_read_after_reset_fails():
-    data, at = trial_data(48 * PS, 0.003, latch_fall=recovery.FIRST_EDGE + recovery.PERIOD + 2.0 * NS)
-    with pytest.raises(recovery.RecoveryError, match="not deciding"):
-        recovery.trial_decision(data, VDD, 48 * PS, at)
+def test_trial_read_before_the_inputs_fall():
+    # an earlier fall moves the read with it, and the sign is still the one developed by then
+    data, start = trial_data(48 * PS, -0.003, latch_fall=start_plus(2.5 * NS))
+    found, value, at = recovery.trial_decision(data, VDD, 48 * PS, start)
+    assert found == -1
+    assert at == pytest.approx(start + 2.5 * NS - recovery.READ_BEFORE_FALL, abs=2 * GRID)
+
+
+def test_trial_without_latch_inputs_fails():
+    data, start = trial_data(48 * PS, 0.003, latch_rise=False)
+    with pytest.raises(recovery.RecoveryError, match="never rises"):
+        recovery.trial_decision(data, VDD, 48 * PS, start)
+
+
+def test_trial_still_deciding_is_read_at_its_end():
+    data, start = trial_data(48 * PS, 0.003, latch_fall=float("inf"))
+    data["v(xs2.qb)"] = np.full_like(data["time"], 1.0 - 0.002)
+    data["v(xs2.qbb)"] = np.full_like(data["time"], 1.0 + 0.002)
+    found, value, at = recovery.trial_decision(data, VDD, 48 * PS, start)
+    assert found == -1
+    assert at == pytest.approx(data["time"][-1] - recovery.STEP)
 
 
 def test_trial_input_not_as_driven_fails():
-    data, at = trial_data(48 * PS, 0.003, measured=49 * PS)
+    data, start = trial_data(48 * PS, 0.003, measured=49 * PS)
     with pytest.raises(recovery.RecoveryError, match="was driven"):
-        recovery.trial_decision(data, VDD, 48 * PS, at)
+        recovery.trial_decision(data, VDD, 48 * PS, start)
+
+
+def start_plus(offset):
+    return recovery.FIRST_EDGE + recovery.PERIOD + offset
 
 
 # Decks

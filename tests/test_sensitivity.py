@@ -249,7 +249,12 @@ def test_design_of_the_stages():
     for stage in ("stage 1", "stage 2"):
         for role in ("clamps", "delay paths", "latches", "filters"):
             assert f"{stage} {role}" in groups
-    assert design.skipped and all(device.chain[1].cell == "tda_gate" for device in design.skipped)
+    # the headers and stage 1's two dummy halves, whose inputs are held at ground, are static
+    assert design.skipped and all(device.chain[1].cell == "tda_gate" or device.chain[1].name.endswith((".xd1", ".xd2"))
+                                  for device in design.skipped)
+    assert any(device.chain[1].name.endswith(".xd1") for device in design.skipped)
+    assert not any(device.chain[1].name.endswith((".xd1", ".xd2")) for device in design.devices)
+    assert any(device.chain[1].name.endswith(".xa2") and device.group == "stage 1 latches" for device in design.devices)
     assert not {"0", "vdd"} & set(design.nets)
     assert not any(name.endswith((".vddv", ".clamp")) for name in design.nets)
     assert all(device.group for device in design.devices)

@@ -30,14 +30,14 @@ Cw26 xa1_early VSS 12.9e-15
 Cw27 xb1_early VSS 12.9e-15
 Cw28 xa2_early VSS 12.9e-15
 Cw29 xb2_early VSS 12.9e-15
-Cw30 xa1_n1s VSS 3.5e-15
-Cw31 xb1_n1s VSS 3.5e-15
-Cw32 xa2_n1s VSS 3.5e-15
-Cw33 xb2_n1s VSS 3.5e-15
-Cw34 xa1_n1l VSS 3.9e-15
-Cw35 xb1_n1l VSS 3.9e-15
-Cw36 xa2_n1l VSS 3.9e-15
-Cw37 xb2_n1l VSS 3.9e-15
+Cw30 xa1_xshort_n1 VSS 3.5e-15
+Cw31 xb1_xshort_n1 VSS 3.5e-15
+Cw32 xa2_xshort_n1 VSS 3.5e-15
+Cw33 xb2_xshort_n1 VSS 3.5e-15
+Cw34 xa1_xlong_n1 VSS 3.9e-15
+Cw35 xb1_xlong_n1 VSS 3.9e-15
+Cw36 xa2_xlong_n1 VSS 3.9e-15
+Cw37 xb2_xlong_n1 VSS 3.9e-15
 Cw38 xa1_short VSS 9.1e-15
 Cw39 xb1_short VSS 9.1e-15
 Cw40 xa2_short VSS 9.1e-15
@@ -46,10 +46,10 @@ Cw42 lp_1 VSS 8.0e-15
 Cw43 ln_1 VSS 8.2e-15
 Cw44 lp_2 VSS 8.0e-15
 Cw45 ln_2 VSS 8.0e-15
-Cw46 xa1_x VSS 4.2e-15
-Cw47 xb1_x VSS 4.2e-15
-Cw48 xa2_x VSS 4.2e-15
-Cw49 xb2_x VSS 4.2e-15
+Cw46 xa1_xfilter_x VSS 4.2e-15
+Cw47 xb1_xfilter_x VSS 4.2e-15
+Cw48 xa2_xfilter_x VSS 4.2e-15
+Cw49 xb2_xfilter_x VSS 4.2e-15
 Cw50 xa1_done VSS 3.7e-15
 Cw51 xb1_done VSS 3.7e-15
 Cw52 xa2_done VSS 3.7e-15
