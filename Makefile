@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv layout layout-report layout-picture tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot clean
+.PHONY: all venv layout extracted layout-report layout-picture tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot clean
 
 all: logic
 
@@ -78,14 +78,20 @@ signoff: venv logic
 # README results table and transfer plot from the last sign-off run
 results: venv
 	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/results_table.py --block stage1 --values build/signoff/tda_stage1/spec/values.csv --limits signoff/tda_stage1.limits.toml --config signoff/tda_stage1.toml --run "signoff run signoff/tda_stage1.toml"
 
 plot: venv
 	$(PYTHON) scripts/plot_transfer.py
 
 # Stage 1 layout
+# Extracted stage 1 that the sign-off simulates: Magic's netlist, parallel fingers merged
+extracted: layout
+	signoff extract layout/extract.toml tda_stage1
+	$(PYTHON) scripts/merge_parallel.py
+
 # Pair capacitances and area of the extracted stage 1
 layout-report: venv layout
-	signoff extract signoff/tda_stage1.toml tda_stage1
+	signoff extract layout/extract.toml tda_stage1
 	$(PYTHON) scripts/layout_report.py
 
 # Picture of the drawn stage 1 for the docs, rendered by KLayout's Python

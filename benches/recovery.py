@@ -43,7 +43,7 @@ TAIL_PERIODS = 3
 # Search
 WARM_UP = 0.0
 # A trial reads latch B just before its inputs fall, where its sign is most developed
-TRIAL_LENGTH = 2 * PERIOD
+TRIAL_LENGTH = 1.25 * PERIOD
 READ_BEFORE_FALL = 20e-12
 INPUT_TOLERANCE = 0.5e-12
 SCAN_START = 20e-12

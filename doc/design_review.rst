@@ -135,15 +135,17 @@ R13 to R23 from the review of the first transistor-level cut.
      - The offset row is a sigma about the mean, so a shift common to every sample passes; 1 fF on cp moved the
        offset by 5.24 ps with every row met.
      - serious
-     - The project's own row holds the systematic offset within ±1 ps at every corner; cp and cn carry wire
-       estimates.
-     - systematic_offset (sweep.offset_ps); the layout fault comes with the drawn stage 1 (signoff/pending,
-       fault-layout)
+     - The project's own rows hold the systematic offset within ±1 ps at every corner, with stage 1 extracted
+       from its layout.
+     - systematic_offset of signoff/tda.toml (sweep.offset_ps) and of signoff/tda_stage1.toml
+       (stage1_offset.offset_ps), both on the extracted stage 1; the fault tests/faults/stage1_clamp_detour.patch
+       loads one clamp output with a detour and fails the second
    * - R17
      - The first layout plan put the two inputs' paths of one role on opposite sides of the axis.
      - serious
      - The matched pairs are the two inputs' paths of the same role, each in common centroid with dummies.
-     - not yet covered: stage 1 is not drawn yet (signoff/pending, stage1-layout)
+     - layout/tda_stage1.py: four translated half columns A B B A between two dummy halves (doc/sizing.rst,
+       Layout); offset (30 samples) of signoff/tda_stage1.toml and systematic_offset rows on the extracted stage
    * - R18
      - σ(Vth) was scaled by 1/√(WL) from a 2 µm device, which misses the kit's width and length factor.
      - moderate
@@ -176,4 +178,5 @@ R13 to R23 from the review of the first transistor-level cut.
      - Systematic mismatch of six layout pairs adds with its sign and grows at ss_cold, up to 1.9 ps.
      - moderate
      - Each pair is held to about 0.1 ps at ss_cold; a layout report prints the pair capacitances.
-     - not yet covered: stage 1 is not drawn yet (signoff/pending, stage1-layout)
+     - make layout-report (every budgeted pair within its budget but qa against qb, 0.013 fF over, in
+       doc/sizing.rst); systematic_offset rows on the extracted stage 1

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what failed, where it was seen, the cause and the fix. Figures are from the schematic.
+Each note gives what failed, where it was seen, the cause and the fix. Figures are from the schematic unless a
+note says that stage 1 was extracted from its layout.
 
 Delay lines slower than the latch at ss_cold
 --------------------------------------------
@@ -252,3 +253,128 @@ To win stage-2 busy time, G2 was lowered to 2.8 with G1 at 5.4, and the sweep at
 against the 8% budget (10% limit). Stage 1's full-scale output then reaches 0.50 of T_off2 at ff_cold and both
 log laws expand together. T_off2 and τ2 were raised by 6% and G1 lowered to 5.0, which gives 5.5% at ff_cold
 (signoff sim sweep at ff_cold).
+
+The first drawn stage 1 added 0.35 mW
+-------------------------------------
+
+The first layout gave every net its own met1 track in each zone of a row, stacked six rows per half and
+crossed them on met2 lanes up to 36 µm long. Extracted, the toggling nets of stage 1 carried about 430 fF of
+wiring, the latch nodes 29 fF each, and the sweep at tt read a gain of 25.6 and 2.73 mW (``signoff sim
+signoff/tda.toml sweep --corner tt``, stage 1 extracted, a core-only extraction). The rows now share tracks
+between nets whose spans do not meet, wide devices are folded, an N and a P finger on the same gate net share
+one poly line and contact, and each half fits five rows. The latch MIMs were dropped, since the wiring of the
+latch nodes is larger than the 1 µm MIM was. The gain is then 16.9 at tt with the whole stage extracted.
+
+Matched pairs apart by up to 0.25 fF
+------------------------------------
+
+With the right pair of halves mirrored and the supply straps next to the first half, the extraction put
+0.12 fF more on the first A half's clamp output than on its B neighbour, 0.18 fF on the short-path first
+node, and 0.25 fF between the latch nodes qba and qbb (``signoff extract``, core only). The causes were the
+neighbours: a mirrored half shows its other edge to its neighbour, the strap was no column, and the bus lines
+ended inside the outer halves. Every half is now a translated copy of one column, a dummy half with its input
+held at ground closes each end of the row, ground walls on met1 and met2 run along every column edge, each
+pair of bus lines has a shield on both sides, and the lines cover whole columns. The internal pairs now agree
+within 0.004 fF (make layout-report).
+
+Recovery trials read before latch B decided
+-------------------------------------------
+
+With stage 1 extracted, the recovery bench stopped at its first trial at ss_hot: latch B's reset input was low
+at the fixed instant 2.5 ns after the trial's input edge. Stage 2 holds its inputs until both of its latches
+have decided, and the drawn stage 1 is slower, so the previous conversion's hold was released only 1.2 ns
+after the trial edge and the trial's own inputs rose after the read. The trial now reads latch B 20 ps before
+its inputs fall in the trial conversion, or at the end of the trial while it is still deciding near the
+metastable input.
+
+Power above its limit with stage 1 extracted
+--------------------------------------------
+
+The drawn stage 1 adds 0.28 mW of wiring power at tt: the sweep reads 2.66 mW against 2.5 mW, where the
+schematic read 2.38 mW in halves and 2.40 mW before (``signoff sim signoff/tda.toml sweep --corner tt``).
+Splitting the supplies in the same deck gives 1.03 mW for stage 1, 1.60 mW for stage 2 and 0.03 mW for the
+sequencer. Stage 2's inputs hold 0.40 mW, its delay lines 0.62 mW, its latch reset and latches 0.44 mW and its
+filters 0.13 mW. Three attempts were recorded, each a sweep at tt and ff_cold with stage 1 extracted:
+
+.. list-table:: Power attempts (signoff sim signoff/tda.toml sweep, stage 1 extracted)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Power at tt (mW)
+     - Gain at tt
+     - Linearity at ff_cold (%)
+   * - none
+     - the design as it stands
+     - 2.66
+     - 16.9
+     - 8.5
+   * - 1
+     - compact stage-1 layout (above)
+     - 2.73 to 2.66
+     - 25.6 to 16.9
+     - 8.5
+   * - 2
+     - stage-2 loads scaled: latch MIM 7.0 and 6.5 µm, fall MIM 4.4 µm, gate load 11 µm, resets 10 µm
+     - 2.51 and 2.48
+     - 18.7 and 17.0
+     - 14.4 and 14.1
+   * - 3a
+     - stage-2 latch MIM 7.5 µm alone
+     - 2.60
+     - 15.7
+     - 10.2
+   * - 3b
+     - stage-2 early resets and their driver at 11 µm
+     - 2.56
+     - 19.4
+     - 11.2
+   * - 3c
+     - stage-2 clamp gate 4 µm, AND2 3 µm, filter buffer 2 µm
+     - 2.56
+     - 18.8
+     - 11.0
+   * - 3d
+     - 3a and 3b together
+     - 2.51
+     - 16.1
+     - 10.9
+
+The linearity at ff_cold is the log laws' expansion at full scale: a cubic term in the fit of the sweep leaves
+1.8% of full scale, and the previous input explains almost nothing more. Every stage-2 change that saves power
+either shortens T_off2 or raises G2, and moves ff_cold past the 10% limit, which the design as it stands meets
+with 1.5 points to spare (the plan's budget there is 8%). No attempt met both rows, so the design keeps its
+stage 2, and the power row stays in signoff/pending with 2.66 mW.
+
+Stage-1 offset above its limit with stage 1 extracted
+-----------------------------------------------------
+
+Stage 1 alone, loaded by stage 2, gives an offset sigma of 1.48 ps over 30 samples at tt on its schematic in
+halves, and 2.70 ps extracted, against 2 ps (``signoff sim signoff/tda_stage1.toml stage1_offset --corner tt``,
+with and without ``--schematic``). The stage gain also spreads more between samples (sigma 0.15 against
+0.058). The drawn wiring slows the nodes on which each device's mismatch acts, by 35% to 75% on the clamp
+outputs, the first nodes of the paths, the short-path fall nodes, the filter nodes and the latch nodes, and a
+threshold error turns into a time error in proportion to the node's capacitance. Two layouts were recorded,
+each with 30 samples at tt:
+
+.. list-table:: Stage-1 offset attempts (signoff sim signoff/tda_stage1.toml stage1_offset, 30 samples at tt)
+   :header-rows: 1
+
+   * - Attempt
+     - Layout
+     - G1
+     - Offset sigma (ps)
+   * - 1
+     - lines ending at the matched halves, latch and output lines twisted at the middle
+     - 5.6
+     - 2.59
+   * - 2
+     - the committed layout, lines running on over the dummies
+     - 4.9
+     - 2.70
+
+The same layout simulated from the merged netlist that the sign-off uses gives 2.85 ps (``signoff run
+signoff/tda_stage1.toml``), a different set of draws over the merged devices. The fix is larger devices on
+the most sensitive nodes, whose capacitance would raise the power that is already above its limit, so the
+row stays in signoff/pending with 2.85 ps.
+The whole amplifier's offset row, whose samples draw stage 2 as well, is the figure of the README.

@@ -8,8 +8,11 @@ nodes. Both devices use the same channel length, so the ratio follows the corner
 gate and MIM capacitance on each node sets how far the capacitor corner cancels. Stage 2 holds its
 own inputs until both of its latches have decided, and its T_off is about G1 times stage 1's.
 
-All figures in this document are from the schematic, with the estimated wire loads of the stage
-files. Nothing is drawn yet.
+The block figures below are from the schematic with the estimated wire loads of the stage files,
+as stage 1 stood before it was drawn: one delay line, two whole latches and a 1 µm MIM on each latch
+node. Stage 1 is now drawn (see Layout), in four halves of those sizes and without latch MIMs, and
+every whole-circuit figure of the README comes from its extracted layout with stage 2 as a schematic.
+The block runs were not repeated on the drawn stage.
 
 Sizes and the tables
 --------------------
@@ -45,7 +48,7 @@ the MIMs were then retuned for τ and T_off:
      - the latch's channel length
    * - fall-node gate load, nfet_01v8_lvt
      - 6.5 / 0.6 (stage 1), 14.3 / 0.6 (stage 2)
-     - beside a 2.7 µm and a 5.2 µm MIM
+     - beside a 2.7 µm and a 5.2 µm MIM; stage 1 draws two 1.91 µm MIMs per path, one in each half
    * - clamp NAND2
      - 6
      -
@@ -283,6 +286,89 @@ The nfet_01v8 expression carries a width and length factor on top of Pelgrom's l
 1 µm by 0.15 µm, 55.5 mV at 0.42 µm by 0.15 µm), the lvt NMOS and the PMOS types do not, so σ(Vth) is
 read from the kit at each size and never scaled from one width.
 
+Layout
+------
+
+Stage 1 is drawn by ``layout/tda_stage1.py`` (``make layout``, gdstk), which writes
+build/layout/tda_stage1.gds. Its schematic, ip/tda_stage1.sp, is the circuit that LVS compares: four
+halves of ip/tda_half.sp, each one input's clamp gate, early tap, short and long paths, two AND2
+drivers, half a latch and half a filter at half width. The halves of one input share only the
+input, the latch nodes and the output, so the drawing joins nothing else between them. A half is
+drawn once, as one column of five device rows with met1 tracks between the N and P devices and met2
+lanes between the rows, and placed six times in a row: a dummy, A, B, B, A and a dummy. A is IN_P and
+B is IN_N. Every matched pair of the two inputs is therefore in common centroid with the same
+neighbours on both sides, and its routes are translated copies of one route. The dummies are the
+same half with its input held at ground, so they are static. Ground walls on met1 and met2 run along
+the column edges. The shared nets (inputs, clamp, the cross-coupled long outputs, the latch nodes and
+the outputs) run on met3 lines in channels between the rows. Each pair of lines lies between ground
+shields, and every line runs on over the dummies, so that no matched half sees a line end. The header
+lies below the core and feeds its rails from both sides.
+
+The channel's order sets the stage gain as much as the pair matching does. Lines of one latch's two
+nodes side by side (qa beside qba) raised G1 from 4.9 to 7.0 at tt, because their coupling adds to
+the regenerating nodes twice, and lines that stop at the dummies left the long outputs 2 fF lighter
+and G1 at 5.6 (``signoff sim signoff/tda_stage1.toml stage1_offset --corner tt``, extracted). The
+committed order keeps the two inputs' latch lines side by side and each latch's nodes apart.
+
+The 1 µm latch MIM of the schematic was dropped when the stage was drawn. Each latch node of the
+drawn stage carries about 26 fF of wiring, more than the MIM did, and the stage gain is set with it.
+The long path's 2.7 µm MIM is drawn as two 1.91 µm MIMs, one in each half, and the 0.42 µm keeper of a
+path, which can't be halved, is drawn whole in each half (0.84 µm per path).
+
+The layout is clean in KLayout's and Magic's DRC and matches in LVS (``signoff run
+signoff/tda_stage1.toml``). The sign-off simulates Magic's extraction with its parallel fingers merged
+into one device each (``make extracted``, ``scripts/merge_parallel.py``), 319 MOSFETs where Magic gives
+581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gives 0.278 ps and a
+gain of 4.928 on the merged netlist, against 0.278 ps and 4.933 on Magic's. ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
+and prints the wiring capacitance of every matched pair against the plan's budgets. Its output for the layout
+as committed:
+
+.. code-block:: text
+
+   pair                           net A        net B             A fF      B fF    A-B fF  budget fF
+   clamp output, side 1           xa1_c        xb1_c           8.9594    8.9591   +0.0002      0.020
+   clamp output, side 2           xa2_c        xb2_c           8.9599    8.9565   +0.0035      0.020
+   latch node Q                   qa           qb             26.0605   26.0062   +0.0543      0.040  OVER
+   latch node QB                  qba          qbb            25.9383   25.9632   -0.0248      0.040
+   set input, side 1              xa1_set      xb1_set         4.5050    4.5049   +0.0001      0.040
+   set input, side 2              xa2_set      xb2_set         4.5049    4.5053   -0.0004      0.040
+   short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.0325    3.0318   +0.0007      0.060
+   short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.0327    3.0307   +0.0019      0.060
+   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      5.2035    5.2041   -0.0005      0.080
+   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      5.2036    5.2041   -0.0005      0.080
+   reset input, side 1            xa1_reset    xb1_reset       3.7770    3.7772   -0.0003      0.080
+   reset input, side 2            xa2_reset    xb2_reset       3.7770    3.7768   +0.0001      0.080
+   early tap, side 1              xa1_early    xb1_early       4.3906    4.3905   +0.0001          -
+   early tap, side 2              xa2_early    xb2_early       4.3906    4.3905   +0.0001          -
+   short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    2.9769    2.9765   +0.0004          -
+   short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    2.9766    2.9686   +0.0080          -
+   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    2.8201    2.8202   -0.0002          -
+   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    2.8202    2.8197   +0.0005          -
+   short-path output, side 1      xa1_short    xb1_short       6.5250    6.5257   -0.0007          -
+   short-path output, side 2      xa2_short    xb2_short       6.5264    6.5264   +0.0000          -
+   long output, side 1            lp_1         ln_1            8.6464    8.6472   -0.0008          -
+   long output, side 2            lp_2         ln_2            8.6501    8.6440   +0.0062          -
+   filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.0357    3.0364   -0.0006          -
+   filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.0359    3.0358   +0.0001          -
+   filter done, side 1            xa1_done     xb1_done        3.1243    3.1240   +0.0003          -
+   filter done, side 2            xa2_done     xb2_done        3.1239    3.1242   -0.0002          -
+   input                          IN_P         IN_N           17.4499   17.5093   -0.0595          -
+   output                         OUT_P        OUT_N          15.1408   15.0808   +0.0600          -
+
+   area of tda_stage1: 50.700 um by 93.600 um, 4745.5 um^2 (bounding box, drawn layout)
+
+The latch node pair qa and qb is 0.014 fF over its budget. The two nets are drawn alike in every
+column, and the difference comes from the channel: twisting the lines at the middle of the row and
+giving the dummies the via stacks of their A neighbours left it within 0.01 fF, and a channel that
+is its own mirror image met every budget but raised G1 to 7.0 (above). It amounts to about 0.15 ps
+at ss_cold by the plan's sensitivities, against the ±1 ps of the systematic offset rows. The
+other pairs lie within 0.004 fF.
+
+.. image:: layout.png
+   :width: 300
+
+The picture is rendered from the GDS by ``scripts/render_layout.py`` (``make layout-picture``).
+
 Crossings
 ---------
 
@@ -296,6 +382,9 @@ at both ends.
 What was and was not run
 ------------------------
 
-Every figure above is a schematic run at tran 5p. Mismatch was run on the offset bench at tt (30
-samples) and on the sweep at ss_hot (5 samples, the function_mismatch row). The extracted stage-1
-layout does not exist yet, so no figure here is extracted.
+The block tables, the header bench, the offset sensitivity study and the crossings above are
+schematic runs at tran 5p, of the stages as they stood before stage 1 was drawn, and were not
+repeated since. The layout report is of the drawn stage. The README's results are from the sign-off
+run with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench
+at tt (30 samples), on the stage-1 offset bench at tt (30 samples, signoff/tda_stage1.toml) and on
+the sweep at ss_hot (5 samples, the function_mismatch row).

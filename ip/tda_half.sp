@@ -27,7 +27,7 @@ xload VSS fall_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.6 ad=0.9425 as=0
 xset short early set VDD VSS tda_and2 wa=2
 xreset LONG_OTHER early reset VDD VSS tda_and2 wa=2
 
-* latch half; the drawn latch nodes carry about 25 fF of wiring each, more than the 1 um
+* latch half; the drawn latch nodes carry about 26 fF of wiring each, more than the 1 um
 * MIM that the schematic once held, so the latch has no MIM of its own
 xlatch set reset Q QB VDD VSS tda_latch_core wn=2 wf=1 wp=1 ws=1.5
 

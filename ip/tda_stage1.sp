@@ -11,12 +11,10 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 
 * Four halves in a row, A B B A, in common centroid: each input has one half at either end
 * of the row. The latch of each input is one latch drawn in two halves, and each side of
-* the row pairs an A half with a B half through their long paths.
-* offset delay lines: T_off1 70 ps at tt and 45 ps at ff_cold, the shortest, where the sweep's
-* linearity is 5.5% of full scale (scripts/characterize.py, signoff sim sweep); the gate load
-* keeps 2 tau1 / T_off1 within -4% and +8% of tt
-* latches: the devices carry most of the node capacitance; a 1 um MIM on each node gives
-* tau1 207 ps and G1 of 5.0 at tt (scripts/characterize.py)
+* the row pairs an A half with a B half through their long paths. T_off1 and tau1 are set
+* with the drawn wiring (layout/tda_stage1.py): each latch node carries about 26 fF of it
+* and no MIM, which gives G1 of 4.9 at tt (signoff run signoff/tda_stage1.toml,
+* stage1_offset, extracted).
 xa1 IN_P clamp ln_1 lp_1 qa qba OUT_P vddv VSS tda_half
 xb1 IN_N clamp lp_1 ln_1 qb qbb OUT_N vddv VSS tda_half
 xb2 IN_N clamp lp_2 ln_2 qb qbb OUT_N vddv VSS tda_half

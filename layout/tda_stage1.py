@@ -1112,9 +1112,9 @@ def draw_core(lay, x0, y0):
             spans.setdefault(net, (y, []))[1].append(x)
     groups = [("IN_P", "IN_N"), ("qa", "qb"), ("qba", "qbb"), ("OUT_P", "OUT_N"), ("CLAMP",),
               ("lp_1", "ln_1"), ("lp_2", "ln_2")]
-    # each line covers the whole of every column it serves
+    # each line runs on over the dummies, so that no matched half sees a line end
     for group in groups:
-        low, high = left + width + 0.2, left + 5 * width - 0.2
+        low, high = left + 0.2, right - 0.2
         if group == ("CLAMP",):
             low, high = x0 + 2.2, right + SIDE_STRAPS - 2.2
         elif group[0].endswith("_1"):

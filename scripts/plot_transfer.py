@@ -48,7 +48,7 @@ def main():
     upper.set_ylabel("t(OUT_N) - t(OUT_P) (ps)")
     upper.grid(True, alpha=0.3)
     upper.legend()
-    upper.set_title("Transfer sweep, schematic (signoff run of signoff/tda.toml)")
+    upper.set_title("Transfer sweep, stage 1 extracted (signoff run of signoff/tda.toml)")
     lower.set_xlabel("t(IN_N) - t(IN_P) (ps)")
     lower.set_ylabel("off the line (% of FS)")
     lower.grid(True, alpha=0.3)

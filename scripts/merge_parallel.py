@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Extracted netlist of stage 1 with its parallel fingers merged"""
+
+import argparse
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "build" / "extracted" / "tda_stage1.spice"
+TARGET = ROOT / "build" / "extracted" / "tda_stage1_merged.spice"
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_01v8\w*$")
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"merge_parallel: {message}", file=sys.stderr)
+
+
+def statements(text, where):
+    """Netlist lines with their continuations joined, as (line number, text)."""
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("+"):
+            if not found:
+                raise MergeError(f"{where}:{number}: continuation with no line before it")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
+        else:
+            found.append((number, line.rstrip()))
+    return found
+
+
+def parse_mos(tokens, where):
+    """Nets, model and sizes of one MOSFET instance line."""
+    if len(tokens) < 6:
+        raise MergeError(f"{where}: a MOSFET needs four nets and a model")
+    name, drain, gate, source, body, model = tokens[:6]
+    sizes = {}
+    for item in tokens[6:]:
+        key, equals, value = item.partition("=")
+        if not equals:
+            raise MergeError(f"{where}: parameter {item!r} is not name=value")
+        try:
+            sizes[key.lower()] = float(value)
+        except ValueError:
+            raise MergeError(f"{where}: parameter {item!r} is not a number") from None
+    missing = [key for key in SIZES if key not in sizes]
+    if missing:
+        raise MergeError(f"{where}: {name} has no {', '.join(missing)}")
+    return {"name": name, "drain": drain, "gate": gate, "source": source, "body": body, "model": model,
+            "sizes": sizes, "fingers": int(round(sizes.get("nf", 1)))}
+
+
+def merge(text, where="netlist"):
+    """Return the netlist with every group of parallel MOSFETs as one device of summed width and fingers.
+
+    MOSFETs are parallel when they have the same model, length, gate and body, and the same pair of
+    source and drain nets in either order; their junction areas and perimeters add."""
+    lines = statements(text, where)
+    if not any(line.lower().startswith(".subckt") for _, line in lines):
+        raise MergeError(f"{where}: no .subckt")
+    groups, order, kept = {}, [], []
+    for number, line in lines:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx" and len(tokens) >= 6 and MOS.match(tokens[5]):
+            device = parse_mos(tokens, f"{where}:{number}")
+            key = (device["model"], device["sizes"]["l"], device["gate"], device["body"],
+                   tuple(sorted((device["drain"], device["source"]))))
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                kept.append(("group", key))
+            groups[key].append(device)
+        else:
+            kept.append(("line", line))
+    merged = []
+    for kind, item in kept:
+        if kind == "line":
+            merged.append(item)
+            continue
+        devices = groups[item]
+        first = devices[0]
+        total = {key: sum(device["sizes"][key] for device in devices) for key in ("w", "ad", "as", "pd", "ps")}
+        # a finger drawn the other way round brings its drain junction to the first finger's source
+        for key, other in (("ad", "as"), ("pd", "ps")):
+            flipped = sum(device["sizes"][key] - device["sizes"][other] for device in devices
+                          if device["drain"] != first["drain"])
+            total[key] -= flipped
+            total[other] += flipped
+        fingers = sum(device["fingers"] for device in devices)
+        merged.append(f"{first['name']} {first['drain']} {first['gate']} {first['source']} {first['body']} "
+                      f"{first['model']} w={total['w']:.6g} l={first['sizes']['l']:.6g} nf={fingers} "
+                      f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
+    count = sum(len(devices) for devices in groups.values())
+    return "\n".join(merged) + "\n", count, len(groups)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", nargs="?", default=str(SOURCE))
+    parser.add_argument("target", nargs="?", default=str(TARGET))
+    arguments = parser.parse_args(argv)
+    source = pathlib.Path(arguments.source)
+    try:
+        if not source.is_file():
+            raise MergeError(f"{source}: no such file (run signoff extract first)")
+        text, before, after = merge(source.read_text(), str(source))
+    except MergeError as error:
+        print(f"merge_parallel: error: {error}", file=sys.stderr)
+        return 1
+    header = (f"* Generated by scripts/merge_parallel.py from {source.name}, Magic's extraction of the\n"
+              f"* drawn stage: parallel fingers merged, every capacitor kept; do not edit\n")
+    pathlib.Path(arguments.target).write_text(header + text)
+    progress(f"{before} MOSFETs merged into {after}, wrote {arguments.target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
