@@ -178,5 +178,5 @@ R13 to R23 from the review of the first transistor-level cut.
      - Systematic mismatch of six layout pairs adds with its sign and grows at ss_cold, up to 1.9 ps.
      - moderate
      - Each pair is held to about 0.1 ps at ss_cold; a layout report prints the pair capacitances.
-     - make layout-report (every budgeted pair within its budget but qa against qb, 0.013 fF over, in
+     - make layout-report (every budgeted pair within its budget but qa against qb, 0.014 fF over, in
        doc/sizing.rst); systematic_offset rows on the extracted stage 1

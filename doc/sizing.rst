@@ -306,7 +306,7 @@ lies below the core and feeds its rails from both sides.
 
 The channel's order sets the stage gain as much as the pair matching does. Lines of one latch's two
 nodes side by side (qa beside qba) raised G1 from 4.9 to 7.0 at tt, because their coupling adds to
-the regenerating nodes twice, and lines that stop at the dummies left the long outputs 2 fF lighter
+the regenerating nodes twice, and lines that stop at the dummies left the long outputs 1.6 fF lighter
 and G1 at 5.6 (``signoff sim signoff/tda_stage1.toml stage1_offset --corner tt``, extracted). The
 committed order keeps the two inputs' latch lines side by side and each latch's nodes apart.
 
