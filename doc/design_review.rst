@@ -129,7 +129,8 @@ R13 to R23 from the review of the first transistor-level cut.
        in place slowed stage 2 past its stretch.
      - serious
      - The offset is budgeted per group and every offset-critical device was enlarged (three recorded attempts,
-       doc/failures.rst); with held inputs no timing races a fixed stretch.
+       doc/failures.rst); with held inputs no timing races a fixed stretch. Once drawn, stage 1's widths were
+       doubled against its wiring (stage-1 offset attempt 3, doc/failures.rst).
      - offset (30 samples); make sensitivity (scripts/sensitivity.py, table in doc/sizing.rst)
    * - R16
      - The offset row is a sigma about the mean, so a shift common to every sample passes; 1 fF on cp moved the

@@ -342,9 +342,14 @@ filters 0.13 mW. Three attempts were recorded, each a sweep at tt and ff_cold wi
 
 The linearity at ff_cold is the log laws' expansion at full scale: a cubic term in the fit of the sweep leaves
 1.8% of full scale, and the previous input explains almost nothing more. Every stage-2 change that saves power
-either shortens T_off2 or raises G2, and moves ff_cold past the 10% limit, which the design as it stands meets
+either shortens T_off2 or raises G2, and moves ff_cold past the 10% limit, which the design as it stood met
 with 1.5 points to spare (the plan's budget there is 8%). No attempt met both rows, so the design keeps its
-stage 2, and the power row stays in signoff/pending with 2.66 mW.
+stage 2.
+
+Stage 1's doubled widths (next section), which meet the offset rows, raise the power at tt to 3.40 mW
+(``signoff run signoff/tda.toml``). They also lower G1 and leave ff_cold at 7.3%, 2.7 points inside its
+limit; the stage-2 savings above cost 2.4 to 5.6 points there and save at most 0.18 mW, so none of them
+brings the row back, and it stays in signoff/pending with 3.40 mW.
 
 Stage-1 offset above its limit with stage 1 extracted
 -----------------------------------------------------
@@ -373,8 +378,36 @@ each with 30 samples at tt:
      - 4.9
      - 2.70
 
-The same layout simulated from the merged netlist that the sign-off uses gives 2.85 ps (``signoff run
-signoff/tda_stage1.toml``), a different set of draws over the merged devices. The fix is larger devices on
-the most sensitive nodes, whose capacitance would raise the power that is already above its limit, so the
-row stays in signoff/pending with 2.85 ps.
-The whole amplifier's offset row, whose samples draw stage 2 as well, is the figure of the README.
+The same layout simulated from the merged netlist that the sign-off uses gave 2.85 ps (``signoff run
+signoff/tda_stage1.toml``), a different set of draws over the merged devices, and the whole amplifier's
+offset row 1.998 ps against its 2 ps.
+
+Attempt 3 started from a sensitivity run on the merged extraction at tt (a scratch deck, not kept: the
+stage1_offset deck with each MOSFET of the two IN_P halves and latch A moved by 10 mV in turn, times its
+σ(Vth) from the kit's expression). It put the IN_P side at 1.57 ps and both sides at 2.22 ps, spread over
+the whole path: latch A's feedback PMOS 0.75 ps, its feedback NMOS 0.47 and 0.29 ps per half, the filter
+buffer NMOS 0.30 ps, the set NMOS 0.25 ps, and the path output PMOS, first inverters, set and reset NAND
+inputs and clamp NAND inputs about 0.2 ps each. No few devices carry it, so every width of the half and
+the long-path MIM area were doubled, which shrinks each device's σ(Vth) by √2 and the share of wiring on
+each node. Edited into the merged extraction first (wiring as drawn), it gave 1.64 ps, then drawn and
+extracted (the rows keep their x positions and grow in height), 1.08 ps:
+
+.. list-table:: Stage-1 offset attempt 3 (30 samples at tt)
+   :header-rows: 1
+
+   * - Netlist
+     - G1
+     - Stage-1 offset sigma (ps)
+     - Whole amplifier
+   * - merged extraction, every width doubled in the netlist, wiring as drawn
+     - 4.58
+     - 1.64
+     - gain 15.4, power 3.34 mW at tt; linearity 6.3% at ff_cold
+   * - drawn with doubled widths, extracted (``signoff run`` of both configurations)
+     - 4.84
+     - 1.08
+     - offset 1.47 ps, gain 16.2, power 3.40 mW at tt; linearity 7.3% at ff_cold
+
+The drawn stage is 50.7 µm by 114.6 µm (from 93.6 µm), clean in DRC and matched in LVS, and the design
+keeps it: both offset rows are met with margin, every other row that was met stays met, and the power
+row, already unmet, moves from 2.66 to 3.40 mW (below).

@@ -292,7 +292,9 @@ Layout
 Stage 1 is drawn by ``layout/tda_stage1.py`` (``make layout``, gdstk), which writes
 build/layout/tda_stage1.gds. Its schematic, ip/tda_stage1.sp, is the circuit that LVS compares: four
 halves of ip/tda_half.sp, each one input's clamp gate, early tap, short and long paths, two AND2
-drivers, half a latch and half a filter at half width. The halves of one input share only the
+drivers, half a latch and half a filter. Each half has the widths that the undrawn stage gave its
+whole devices, so the drawn stage carries twice the schematic's widths and long-path MIM area, which
+its offset needed (doc/failures.rst, stage-1 offset attempt 3). The halves of one input share only the
 input, the latch nodes and the output, so the drawing joins nothing else between them. A half is
 drawn once, as one column of five device rows with met1 tracks between the N and P devices and met2
 lanes between the rows, and placed six times in a row: a dummy, A, B, B, A and a dummy. A is IN_P and
@@ -304,65 +306,67 @@ the outputs) run on met3 lines in channels between the rows. Each pair of lines 
 shields, and every line runs on over the dummies, so that no matched half sees a line end. The header
 lies below the core and feeds its rails from both sides.
 
-The channel's order sets the stage gain as much as the pair matching does. Lines of one latch's two
-nodes side by side (qa beside qba) raised G1 from 4.9 to 7.0 at tt, because their coupling adds to
+The channel's order sets the stage gain as much as the pair matching does. On the first drawn stage,
+at the undrawn widths, lines of one latch's two nodes side by side (qa beside qba) raised G1 from 4.9 to 7.0 at tt, because their coupling adds to
 the regenerating nodes twice, and lines that stop at the dummies left the long outputs 1.6 fF lighter
 and G1 at 5.6 (``signoff sim signoff/tda_stage1.toml stage1_offset --corner tt``, extracted). The
 committed order keeps the two inputs' latch lines side by side and each latch's nodes apart.
 
 The 1 µm latch MIM of the schematic was dropped when the stage was drawn. Each latch node of the
-drawn stage carries about 26 fF of wiring, more than the MIM did, and the stage gain is set with it.
-The long path's 2.7 µm MIM is drawn as two 1.91 µm MIMs, one in each half, and the 0.42 µm keeper of a
-path, which can't be halved, is drawn whole in each half (0.84 µm per path).
+drawn stage carries about 30 fF in the extraction's capacitors, and the stage gain is set with it.
+The long path's MIM is drawn as one 2.7 µm MIM in each half, twice the undrawn stage's area, and each
+path's keeper is 0.84 µm in each half.
 
 The layout is clean in KLayout's and Magic's DRC and matches in LVS (``signoff run
 signoff/tda_stage1.toml``). The sign-off simulates Magic's extraction with its parallel fingers merged
 into one device each (``make extracted``, ``scripts/merge_parallel.py``), 319 MOSFETs where Magic gives
-581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gives 0.278 ps and a
-gain of 4.928 on the merged netlist, against 0.278 ps and 4.933 on Magic's. ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
+581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gives 0.1473 ps and a
+gain of 4.838 on the merged netlist, against 0.1471 ps and 4.845 on Magic's (``signoff sim`` at tt
+without mismatch). ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
 and prints the wiring capacitance of every matched pair against the plan's budgets. Its output for the layout
 as committed:
 
 .. code-block:: text
 
    pair                           net A        net B             A fF      B fF    A-B fF  budget fF
-   clamp output, side 1           xa1_c        xb1_c           8.9594    8.9591   +0.0002      0.020
-   clamp output, side 2           xa2_c        xb2_c           8.9599    8.9565   +0.0035      0.020
-   latch node Q                   qa           qb             26.0605   26.0062   +0.0543      0.040  OVER
-   latch node QB                  qba          qbb            25.9383   25.9632   -0.0248      0.040
-   set input, side 1              xa1_set      xb1_set         4.5050    4.5049   +0.0001      0.040
-   set input, side 2              xa2_set      xb2_set         4.5049    4.5053   -0.0004      0.040
-   short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.0325    3.0318   +0.0007      0.060
-   short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.0327    3.0307   +0.0019      0.060
-   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      5.2035    5.2041   -0.0005      0.080
-   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      5.2036    5.2041   -0.0005      0.080
-   reset input, side 1            xa1_reset    xb1_reset       3.7770    3.7772   -0.0003      0.080
-   reset input, side 2            xa2_reset    xb2_reset       3.7770    3.7768   +0.0001      0.080
-   early tap, side 1              xa1_early    xb1_early       4.3906    4.3905   +0.0001          -
-   early tap, side 2              xa2_early    xb2_early       4.3906    4.3905   +0.0001          -
-   short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    2.9769    2.9765   +0.0004          -
-   short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    2.9766    2.9686   +0.0080          -
-   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    2.8201    2.8202   -0.0002          -
-   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    2.8202    2.8197   +0.0005          -
-   short-path output, side 1      xa1_short    xb1_short       6.5250    6.5257   -0.0007          -
-   short-path output, side 2      xa2_short    xb2_short       6.5264    6.5264   +0.0000          -
-   long output, side 1            lp_1         ln_1            8.6464    8.6472   -0.0008          -
-   long output, side 2            lp_2         ln_2            8.6501    8.6440   +0.0062          -
-   filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.0357    3.0364   -0.0006          -
-   filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.0359    3.0358   +0.0001          -
-   filter done, side 1            xa1_done     xb1_done        3.1243    3.1240   +0.0003          -
-   filter done, side 2            xa2_done     xb2_done        3.1239    3.1242   -0.0002          -
-   input                          IN_P         IN_N           17.4499   17.5093   -0.0595          -
-   output                         OUT_P        OUT_N          15.1408   15.0808   +0.0600          -
+   clamp output, side 1           xa1_c        xb1_c          11.5151   11.5149   +0.0002      0.020
+   clamp output, side 2           xa2_c        xb2_c          11.5131   11.5121   +0.0010      0.020
+   latch node Q                   qa           qb             29.6598   29.6100   +0.0498      0.040  OVER
+   latch node QB                  qba          qbb            29.5010   29.5303   -0.0292      0.040
+   set input, side 1              xa1_set      xb1_set         5.4829    5.4828   +0.0001      0.040
+   set input, side 2              xa2_set      xb2_set         5.4828    5.4833   -0.0004      0.040
+   short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.8259    3.8251   +0.0007      0.060
+   short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.8235    3.8216   +0.0019      0.060
+   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      7.0110    7.0115   -0.0005      0.080
+   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      7.0110    7.0115   -0.0005      0.080
+   reset input, side 1            xa1_reset    xb1_reset       4.7268    4.7272   -0.0004      0.080
+   reset input, side 2            xa2_reset    xb2_reset       4.7268    4.7268   +0.0000      0.080
+   early tap, side 1              xa1_early    xb1_early       4.9541    4.9540   +0.0000          -
+   early tap, side 2              xa2_early    xb2_early       4.9541    4.9540   +0.0000          -
+   short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    3.9214    3.9211   +0.0004          -
+   short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    3.9188    3.9104   +0.0083          -
+   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    3.4912    3.4913   -0.0000          -
+   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    3.4913    3.4909   +0.0004          -
+   short-path output, side 1      xa1_short    xb1_short       7.9454    7.9461   -0.0007          -
+   short-path output, side 2      xa2_short    xb2_short       7.9448    7.9455   -0.0007          -
+   long output, side 1            lp_1         ln_1            9.5850    9.5826   +0.0024          -
+   long output, side 2            lp_2         ln_2            9.5888    9.5792   +0.0097          -
+   filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.6272    3.6278   -0.0006          -
+   filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.6273    3.6273   -0.0000          -
+   filter done, side 1            xa1_done     xb1_done        3.8479    3.8476   +0.0003          -
+   filter done, side 2            xa2_done     xb2_done        3.8476    3.8477   -0.0001          -
+   input                          IN_P         IN_N           18.7396   18.8769   -0.1373          -
+   output                         OUT_P        OUT_N          17.9135   17.8539   +0.0596          -
 
-   area of tda_stage1: 50.700 um by 93.600 um, 4745.5 um^2 (bounding box, drawn layout)
+   area of tda_stage1: 50.700 um by 114.600 um, 5810.2 um^2 (bounding box, drawn layout)
 
-The latch node pair qa and qb is 0.014 fF over its budget. The two nets are drawn alike in every
+The latch node pair qa and qb is 0.010 fF over its budget. The two nets are drawn alike in every
 column, and the difference comes from the channel: twisting the lines at the middle of the row and
 giving the dummies the via stacks of their A neighbours left it within 0.01 fF, and a channel that
 is its own mirror image met every budget but raised G1 to 7.0 (above). It amounts to about 0.15 ps
 at ss_cold by the plan's sensitivities, against the ±1 ps of the systematic offset rows. The
-other pairs lie within 0.004 fF.
+latch node pair qba and qbb is 0.029 fF apart, within its 0.04 fF, and the other budgeted pairs lie
+within 0.002 fF.
 
 .. image:: layout.png
    :width: 300
@@ -384,7 +388,8 @@ What was and was not run
 
 The block tables, the header bench, the offset sensitivity study and the crossings above are
 schematic runs at tran 5p, of the stages as they stood before stage 1 was drawn, and were not
-repeated since. The layout report is of the drawn stage. The README's results are from the sign-off
+repeated since. The layout report is of the drawn stage as committed; the G1 figures of the channel
+order are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off
 run with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench
 at tt (30 samples), on the stage-1 offset bench at tt (30 samples, signoff/tda_stage1.toml) and on
 the sweep at ss_hot (5 samples, the function_mismatch row).

@@ -5,32 +5,36 @@
 .include tda_latch.sp
 .include tda_xor.sp
 
-* One input's half of stage 1 at half width. Stage 1 places four of them in common
+* One input's half of stage 1. Stage 1 places four of them in common
 * centroid (A B B A across the row), so every matched device of the two inputs has its
 * halves on both sides of the centre. The halves of one input share the input, the
 * latch nodes and the output, and nothing else, so no wire joins their inner nodes.
 * LONG_OTHER is the other input's long path of the same side of the row.
+* Every width and the long-path MIM are twice those of the first drawn stage: the drawn
+* wiring (about 26 fF on each latch node, 9 fF on each clamp output) slowed the nodes on
+* which mismatch acts, and doubling the devices took stage 1's offset sigma from 2.85 to
+* 1.08 ps extracted, for about 0.7 mW (doc/failures.rst).
 .subckt tda_half IN CLAMP LONG_OTHER LONG Q QB OUT VDD VSS
 
 * clamp gate and early tap
-xclamp IN CLAMP c VDD VSS tda_nand2 wn=3 wp=3
-xearly c early VDD VSS tda_inv wn=0.5 wp=1
+xclamp IN CLAMP c VDD VSS tda_nand2 wn=6 wp=6
+xearly c early VDD VSS tda_inv wn=1 wp=2
 
-* short and long paths; the 0.42 um keeper is the smallest, so stage 1 carries 0.84 um per path
-xshort c IN fall_s short VDD VSS tda_path wn=2 l=0.6 wr=0.5 wi=1 wo=1
-xlong c IN fall_l long VDD VSS tda_path wn=2 l=0.6 wr=1 wi=1 wo=1
-* two halves of 1.91 um hold the area of one 2.7 um MIM
-xmim fall_l VSS sky130_fd_pr__cap_mim_m3_1 w=1.91 l=1.91
-xload VSS fall_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.25 l=0.6 ad=0.9425 as=0.9425 pd=7.08 ps=7.08
+* short and long paths; keepers at twice the smallest width, 0.84 um in each half
+xshort c IN fall_s short VDD VSS tda_path wn=4 l=0.6 wr=1 wi=2 wo=2 wk=0.84
+xlong c IN fall_l long VDD VSS tda_path wn=4 l=0.6 wr=2 wi=2 wo=2 wk=0.84
+* long-path MIM, scaled with the widths so that T_off1 holds: two 2.7 um halves
+xmim fall_l VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xload VSS fall_l VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.5 l=0.6 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * latch inputs: the long path of the other input is gated by this input's early tap
-xset short early set VDD VSS tda_and2 wa=2
-xreset LONG_OTHER early reset VDD VSS tda_and2 wa=2
+xset short early set VDD VSS tda_and2 wa=4
+xreset LONG_OTHER early reset VDD VSS tda_and2 wa=4
 
-* latch half; the drawn latch nodes carry about 26 fF of wiring each, more than the 1 um
-* MIM that the schematic once held, so the latch has no MIM of its own
-xlatch set reset Q QB VDD VSS tda_latch_core wn=2 wf=1 wp=1 ws=1.5
+* latch half; the drawn latch nodes carry about 30 fF of extracted capacitance each, more
+* than the 1 um MIM that the schematic once held, so the latch has no MIM of its own
+xlatch set reset Q QB VDD VSS tda_latch_core wn=4 wf=2 wp=2 ws=3
 
 * metastability filter half
-xfilter Q QB OUT done VDD VSS tda_xor wpf=1.7 wnf=0.5 wb=1.5
+xfilter Q QB OUT done VDD VSS tda_xor wpf=3.4 wnf=1 wb=3
 .ends tda_half

@@ -40,6 +40,30 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+# Cuts: (cut layer, cut side, ((pad layer, width, height), ...)), drawn centred on one point.
+# Layout.up's pads are long across met1 and met2 lanes.
+UP_CUTS = {
+    "met2": ("via", 0.15, (("met1", 0.32, 0.26), ("met2", 0.32, 0.26))),
+    "met3": ("via2", 0.2, (("met2", 0.28, 0.37), ("met3", 0.5, 0.5))),
+    "met4": ("via3", 0.2, (("met3", 0.5, 0.5), ("met4", 0.5, 0.5))),
+}
+# The header's own cuts, with pads set by its rails
+HEADER_CUTS = {
+    "mcon": ("mcon", CONTACT, (("li", CONTACT, CONTACT), ("met1", 0.29, 0.29))),
+    "via1": ("via", 0.15, (("met1", 0.26, 0.32), ("met2", 0.26, 0.32))),
+    "via2": ("via2", 0.2, (("met2", 0.37, 0.37), ("met3", 0.5, 0.5))),
+    "via3": ("via3", 0.2, (("met3", 0.5, 0.5), ("met4", 0.5, 0.5))),
+}
+
+
+def draw_cut(target, x, y, cut):
+    """One cut and its pads, centred on (x, y), into anything with centred()."""
+    layer, side, pads = cut
+    target.centred(layer, x, y, side, side)
+    for pad, width, height in pads:
+        target.centred(pad, x, y, width, height)
+
+
 class Layout:
     """A cell with rectangle, via and label helpers."""
 
@@ -78,20 +102,9 @@ class Layout:
 
     def up(self, x, y, upper):
         """One via from the metal below upper, with both pads."""
-        if upper == "met2":
-            self.centred("via", x, y, 0.15, 0.15)
-            self.centred("met1", x, y, 0.32, 0.26)
-            self.centred("met2", x, y, 0.32, 0.26)
-        elif upper == "met3":
-            self.centred("via2", x, y, 0.2, 0.2)
-            self.centred("met2", x, y, 0.28, 0.37)
-            self.centred("met3", x, y, 0.5, 0.5)
-        elif upper == "met4":
-            self.centred("via3", x, y, 0.2, 0.2)
-            self.centred("met3", x, y, 0.5, 0.5)
-            self.centred("met4", x, y, 0.5, 0.5)
-        else:
+        if upper not in UP_CUTS:
             raise ValueError(f"no via up to {upper}")
+        draw_cut(self, x, y, UP_CUTS[upper])
 
     def metal_via(self, x, y, lower, upper):
         levels = ["met1", "met2", "met3", "met4"]
@@ -549,50 +562,50 @@ COLUMN_WIDTH = 7.2
 def half_rows():
     n, p = "n", "p"
     clamp_short = Row([
-        Device(n, 0.4, 3, [0.15, 0.15], ["c", None, "VSS"], ["IN", "CLAMP"]),
-        Device(n, 2.75, 1, [0.15], ["VSS", "n1s"], ["c"]),
-        Device(n, 3.8, 2, [0.6], ["fall_s", "VSS"], ["n1s"], "lvtn"),
-        Device(n, 5.9, 1, [0.15], ["VSS", "short"], ["fall_s"]),
-        Device(p, 0.4, 1.5, [0.15] * 4, ["VDD", "c", "VDD", "c", "VDD"], ["IN", "CLAMP", "CLAMP", "IN"]),
-        Device(p, 2.75, 2, [0.15], ["VDD", "n1s"], ["c"]),
-        Device(p, 3.8, 0.42, [0.15], ["VDD", "fall_s"], ["n1s"]),
-        Device(p, 4.85, 0.5, [0.15], ["fall_s", "VDD"], ["IN"]),
-        Device(p, 5.9, 2, [0.15], ["VDD", "short"], ["fall_s"]),
+        Device(n, 0.4, 6, [0.15, 0.15], ["c", None, "VSS"], ["IN", "CLAMP"]),
+        Device(n, 2.75, 2, [0.15], ["VSS", "n1s"], ["c"]),
+        Device(n, 3.8, 4, [0.6], ["fall_s", "VSS"], ["n1s"], "lvtn"),
+        Device(n, 5.9, 2, [0.15], ["VSS", "short"], ["fall_s"]),
+        Device(p, 0.4, 3, [0.15] * 4, ["VDD", "c", "VDD", "c", "VDD"], ["IN", "CLAMP", "CLAMP", "IN"]),
+        Device(p, 2.75, 4, [0.15], ["VDD", "n1s"], ["c"]),
+        Device(p, 3.8, 0.84, [0.15], ["VDD", "fall_s"], ["n1s"]),
+        Device(p, 4.85, 1, [0.15], ["fall_s", "VDD"], ["IN"]),
+        Device(p, 5.9, 4, [0.15], ["VDD", "short"], ["fall_s"]),
     ])
     long = Row([
-        Device(n, 0.4, 1, [0.15], ["VSS", "n1l"], ["c"]),
-        Device(n, 1.45, 2, [0.6], ["fall_l", "VSS"], ["n1l"], "lvtn"),
-        Device(n, 2.95, 1.625, [0.6, 0.6], ["VSS", "VSS", "VSS"], ["fall_l", "fall_l"], "lvtn"),
-        Device(n, 5.3, 1, [0.15], ["VSS", "LONG"], ["fall_l"]),
-        Device(p, 0.4, 2, [0.15], ["VDD", "n1l"], ["c"]),
-        Device(p, 1.45, 0.42, [0.15], ["VDD", "fall_l"], ["n1l"]),
-        Device(p, 2.5, 1, [0.15], ["fall_l", "VDD"], ["IN"]),
-        Device(p, 5.3, 2, [0.15], ["VDD", "LONG"], ["fall_l"]),
+        Device(n, 0.4, 2, [0.15], ["VSS", "n1l"], ["c"]),
+        Device(n, 1.45, 4, [0.6], ["fall_l", "VSS"], ["n1l"], "lvtn"),
+        Device(n, 2.95, 3.25, [0.6, 0.6], ["VSS", "VSS", "VSS"], ["fall_l", "fall_l"], "lvtn"),
+        Device(n, 5.3, 2, [0.15], ["VSS", "LONG"], ["fall_l"]),
+        Device(p, 0.4, 4, [0.15], ["VDD", "n1l"], ["c"]),
+        Device(p, 1.45, 0.84, [0.15], ["VDD", "fall_l"], ["n1l"]),
+        Device(p, 2.5, 2, [0.15], ["fall_l", "VDD"], ["IN"]),
+        Device(p, 5.3, 4, [0.15], ["VDD", "LONG"], ["fall_l"]),
     ])
     gates = Row([
-        Device(n, 0.4, 0.5, [0.15], ["VSS", "early"], ["c"]),
-        Device(n, 1.45, 2, [0.15, 0.15, 0.15], ["nset", None, "VSS", "set"], ["short", "early", "nset"]),
-        Device(n, 3.8, 2, [0.15, 0.15, 0.15], ["nreset", None, "VSS", "reset"], ["LONG_OTHER", "early", "nreset"]),
-        Device(p, 0.4, 1, [0.15], ["VDD", "early"], ["c"]),
-        Device(p, 1.45, 2, [0.15] * 4, ["VDD", "nset", "VDD", "set", "VDD"], ["short", "early", "nset", "nset"]),
-        Device(p, 3.8, 2, [0.15] * 4, ["VDD", "nreset", "VDD", "reset", "VDD"],
+        Device(n, 0.4, 1, [0.15], ["VSS", "early"], ["c"]),
+        Device(n, 1.45, 4, [0.15, 0.15, 0.15], ["nset", None, "VSS", "set"], ["short", "early", "nset"]),
+        Device(n, 3.8, 4, [0.15, 0.15, 0.15], ["nreset", None, "VSS", "reset"], ["LONG_OTHER", "early", "nreset"]),
+        Device(p, 0.4, 2, [0.15], ["VDD", "early"], ["c"]),
+        Device(p, 1.45, 4, [0.15] * 4, ["VDD", "nset", "VDD", "set", "VDD"], ["short", "early", "nset", "nset"]),
+        Device(p, 3.8, 4, [0.15] * 4, ["VDD", "nreset", "VDD", "reset", "VDD"],
                ["LONG_OTHER", "early", "nreset", "nreset"]),
     ])
     latch = Row([
-        Device(n, 0.4, 2, [0.3], ["Q", "qs"], ["set"]),
-        Device(n, 1.6, 1, [0.6, 0.6], ["qs", "VSS", "qr"], ["QB", "Q"], "lvtn"),
-        Device(n, 3.98, 2, [0.3], ["qr", "QB"], ["reset"]),
-        Device(p, 0.4, 1.5, [0.15], ["VDD", "Q"], ["set"]),
-        Device(p, 1.5, 1, [0.3, 0.3], ["Q", "VDD", "QB"], ["QB", "Q"]),
-        Device(p, 3.3, 1.5, [0.15], ["QB", "VDD"], ["reset"]),
+        Device(n, 0.4, 4, [0.3], ["Q", "qs"], ["set"]),
+        Device(n, 1.6, 2, [0.6, 0.6], ["qs", "VSS", "qr"], ["QB", "Q"], "lvtn"),
+        Device(n, 3.98, 4, [0.3], ["qr", "QB"], ["reset"]),
+        Device(p, 0.4, 3, [0.15], ["VDD", "Q"], ["set"]),
+        Device(p, 1.5, 2, [0.3, 0.3], ["Q", "VDD", "QB"], ["QB", "Q"]),
+        Device(p, 3.3, 3, [0.15], ["QB", "VDD"], ["reset"]),
     ])
     filter_row = Row([
-        Device(n, 0.4, 0.5, [0.3] * 4, ["VSS", None, "x", None, "VSS"], ["QB", "Q", "QB", "Q"]),
-        Device(n, 3.4, 1.5, [0.3], ["VSS", "done"], ["x"]),
-        Device(n, 4.55, 1.5, [0.15, 0.15], ["OUT", "VSS", "OUT"], ["done", "done"]),
-        Device(p, 0.4, 1.7, [0.7, 0.7], ["Q", "x", "QB"], ["QB", "Q"], "lvtn"),
-        Device(p, 3.4, 3, [0.3], ["done", "VDD"], ["x"]),
-        Device(p, 4.55, 3, [0.15, 0.15], ["OUT", "VDD", "OUT"], ["done", "done"]),
+        Device(n, 0.4, 1, [0.3] * 4, ["VSS", None, "x", None, "VSS"], ["QB", "Q", "QB", "Q"]),
+        Device(n, 3.4, 3, [0.3], ["VSS", "done"], ["x"]),
+        Device(n, 4.55, 3, [0.15, 0.15], ["OUT", "VSS", "OUT"], ["done", "done"]),
+        Device(p, 0.4, 3.4, [0.7, 0.7], ["Q", "x", "QB"], ["QB", "Q"], "lvtn"),
+        Device(p, 3.4, 6, [0.3], ["done", "VDD"], ["x"]),
+        Device(p, 4.55, 6, [0.15, 0.15], ["OUT", "VDD", "OUT"], ["done", "done"]),
     ])
     return [clamp_short, long, gates, latch, filter_row]
 
@@ -607,7 +620,7 @@ CHANNELS = {
 }
 BUS_WIDTH = 0.4
 # x and side of the long path's MIM
-LONG_MIM = (0.8, 1.91)
+LONG_MIM = (0.8, 2.7)
 
 
 def half_column(name):
@@ -680,25 +693,8 @@ class Shifted:
         self.box(layer, x - width / 2, y0, x + width / 2, y1)
 
     # cuts with their own pads, so that they do not depend on the pad shapes of Layout.up
-    def mcon(self, x, y):
-        self.centred("mcon", x, y, CONTACT, CONTACT)
-        self.centred("li", x, y, CONTACT, CONTACT)
-        self.centred("met1", x, y, 0.29, 0.29)
-
-    def via1(self, x, y):
-        self.centred("via", x, y, 0.15, 0.15)
-        self.centred("met1", x, y, 0.26, 0.32)
-        self.centred("met2", x, y, 0.26, 0.32)
-
-    def via2(self, x, y):
-        self.centred("via2", x, y, 0.2, 0.2)
-        self.centred("met2", x, y, 0.37, 0.37)
-        self.centred("met3", x, y, 0.5, 0.5)
-
-    def via3(self, x, y):
-        self.centred("via3", x, y, 0.2, 0.2)
-        self.centred("met3", x, y, 0.5, 0.5)
-        self.centred("met4", x, y, 0.5, 0.5)
+    def cut(self, name, x, y):
+        draw_cut(self, x, y, HEADER_CUTS[name])
 
 
 def grid(low, high, pitch):
@@ -739,7 +735,7 @@ def gate_contact(lay, x, y):
     poly_contact(lay, x, y)
     # Draw the pad explicitly too, so that a narrower pad in poly_contact leaves no notch at the gate.
     lay.centred("poly", x, y, 0.33, 0.33)
-    lay.mcon(x, y)
+    lay.cut("mcon", x, y)
 
 
 def finger_poly(lay, mos, y0, y1):
@@ -908,42 +904,42 @@ def draw_gate(lay, x0, y0):
     lay.box("li", n_kick.sd[1], n_base + 1.5 - CONTACT / 2, n_kicken.sd[0], n_base + 1.5 + CONTACT / 2)
 
     # join the wake drains to the wake track
-    lay.mcon(n_pair["wake"].sd[1], wake_y)
+    lay.cut("mcon", n_pair["wake"].sd[1], wake_y)
 
     # join the SLEEP gates and take SLEEP down to the bottom edge
     lay.box("poly", n_reset.gate[0] - 0.075, n_reset.top, n_reset.gate[0] + 0.075, sleep_y)
     gate_contact(lay, n_reset.gate[0], sleep_y)
     lay.hwire("met1", sleep_y, n_pair["wake"].sd[0] - 0.145, n_reset.gate[0] + 0.145, STRAP)
     sleep_x = (n_pair["wake"].sd[1] + n_reset.sd[0]) / 2
-    lay.via1(sleep_x, sleep_y)
+    lay.cut("via1", sleep_x, sleep_y)
     lay.vwire("met2", sleep_x, 0, sleep_y + 0.16, 0.3)
 
     # join the go drains to the kick and sink gates
     for mos in (n_kick, n_sink):
         lay.box("poly", mos.gate[0] - mos.lengths[0] / 2, mos.top, mos.gate[0] + mos.lengths[0] / 2, go_y)
         gate_contact(lay, mos.gate[0], go_y)
-    lay.mcon(n_pair["go"].sd[1], go_y)
+    lay.cut("mcon", n_pair["go"].sd[1], go_y)
     lay.hwire("met1", go_y, n_kick.gate[0] - 0.145, n_pair["go"].sd[1] + 0.145, STRAP)
 
     # join the reset and sink drains to the go gates, fed from the sense columns on met2
     for mos in (n_reset, n_sink):
         x = mos.sd[0]
         lay.box("li", x - CONTACT / 2, mos.top - 0.3, x + CONTACT / 2, sense_y + CONTACT / 2)
-        lay.mcon(x, sense_y)
+        lay.cut("mcon", x, sense_y)
     lay.hwire("met1", sense_y, n_reset.sd[0] - 0.145, n_pair["go"].sd[0] + 0.145, STRAP)
     sense_drop = n_sink.x1 + 0.2
-    lay.via1(sense_drop, sense_y)
+    lay.cut("via1", sense_drop, sense_y)
 
     # take CLAMP_N down to the bottom edge and CLAMPD_N up to the top edge
     clamp_x = n_pair["clamp_a"].sd[0]
-    lay.via1(clamp_x, sense_y)
+    lay.cut("via1", clamp_x, sense_y)
     lay.vwire("met2", clamp_x, 0, sense_y + 0.16, 0.3)
-    lay.mcon(n_pair["clamp_a"].sd[1], go_y)
+    lay.cut("mcon", n_pair["clamp_a"].sd[1], go_y)
     lay.hwire("met1", go_y, n_pair["clamp_a"].sd[1] - 0.145, n_pair["clamp_b"].sd[0] + 0.145, STRAP)
     clampd_x = n_pair["clamp_b"].sd[1]
     clampd_y = go_y + 1.5
-    lay.mcon(clampd_x, clampd_y)
-    lay.via1(clampd_x, clampd_y)
+    lay.cut("mcon", clampd_x, clampd_y)
+    lay.cut("via1", clampd_x, clampd_y)
     lay.vwire("met2", clampd_x, clampd_y - 0.16, height, 0.3)
 
     # draw the decap with VDDV on its shared bar and VSS on every column and both taps
@@ -967,7 +963,7 @@ def draw_gate(lay, x0, y0):
 
     # join the decap gate to the lowest VDDV bus on met2
     for x in (logic_x + 0.45, logic_x + 0.85):
-        lay.via1(x, decap_bar)
+        lay.cut("via1", x, decap_bar)
     lay.box("met2", header_right - 0.55, decap_bar - 0.3, logic_x + 1.05, decap_bar + 0.3)
 
     # draw the header buses, merged across a bar where both halves carry one net
@@ -1020,16 +1016,16 @@ def draw_gate(lay, x0, y0):
     # join the bottom rail to the VSS strip, clear of the pin wires
     for x in grid(logic_x + 0.5, vss_x, 1.2):
         if min(abs(x - sleep_x), abs(x - clamp_x)) > 0.6:
-            lay.via1(x, bottom_rail)
-            lay.via2(x, bottom_rail)
+            lay.cut("via1", x, bottom_rail)
+            lay.cut("via2", x, bottom_rail)
 
     # place the Miller capacitor under the VDDV strip and take its top plate to the tie column on met4
     miller_x = tie_x + 0.25 + 1.6
     miller_y = vddv_low - MILLER_SIDE
     mim(lay, miller_x, miller_y, MILLER_SIDE)
-    lay.via1(tie_x, gate_y)
-    lay.via2(tie_x, gate_y)
-    lay.via3(tie_x, gate_y)
+    lay.cut("via1", tie_x, gate_y)
+    lay.cut("via2", tie_x, gate_y)
+    lay.cut("via3", tie_x, gate_y)
     lay.box("met4", tie_x - 0.25, gate_y - 0.5, miller_x + 0.5, gate_y + 0.5)
 
     # report the outline and the ports in the caller's coordinates

@@ -124,7 +124,7 @@ def test_trial_sign(difference, side):
     data, start = trial_data(48 * PS, difference)
     found, value, at = recovery.trial_decision(data, VDD, 48 * PS, start)
     assert found == side
-    assert value == pytest.approx(difference, rel=0.02)
+    assert value == pytest.approx(difference)
     assert at == pytest.approx(start + 3.0 * NS - recovery.READ_BEFORE_FALL, abs=2 * GRID)
 
 
