@@ -418,11 +418,12 @@ CI above its 30 minutes with stage 1 doubled
 With stage 1 at twice its widths, a clean-clone CI run (``bash .ci/run`` with an empty HOME, 8 cores) took
 2630 s against the 30 minutes that CI aims at, where the first drawn stage took 1598 s to 1746 s. The
 whole-amplifier configuration alone, in a tree of its own, spent 1608 s in its rows and 203 s in its
-fault, against 1544 s in all before; its runs each take 20% to 100% longer (the wakeup at ss_cold 335 s
-against 171 s, the recovery at ss_hot 484 s against 345 s). Added up from those single runs, the two
-configurations need about 16,000 core-seconds, about 33 minutes on 8 cores before anything is built, and
-side by side in CI every run is slowed in proportion (the sequence run 1398 s against 679 s alone). The
-two offset benches with their 30 samples each are half of it.
+fault, against 1544 s in all before. Between two CI runs, the last of the first drawn stage and the first
+of the doubled one, each run took 47% to 82% longer (an offset sample 401 s against 273 s, the sweep at
+tt 739 s against 468 s, the sequence 1398 s against 792 s, the wakeup at ss_cold 312 s against 171 s,
+the recovery at ss_hot 542 s against 345 s; run folders' file times). Added up from the runs of the
+configuration alone, the two configurations need about 16,000 core-seconds, about 33 minutes on 8 cores
+before anything is built. The two offset benches with their 30 samples each are half of it.
 
 A larger largest time step is not the fix: the offset deck at tt without mismatch with ``tran 5p 53n 0
 20p`` ran in 53 s against 132 s but read a gain of 15.72 against 15.03, and with 50 ps 20.2, so the 5 ps
