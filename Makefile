@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv layout extracted layout-report layout-picture tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot clean
+.PHONY: all venv layout extracted layout-report layout-picture tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot bench-cost clean
 
 all: logic
 
@@ -54,25 +54,25 @@ sensitivity: venv
 crossings: venv logic
 	$(PYTHON) scripts/crossings.py
 
-# Transfer sweep at one corner, with its table of conversions: make sweep CORNER=ss_cold
-sweep: venv logic
-	signoff sim $(CONFIG) sweep --corner $(CORNER)
+# Nominal transfer sweep at one corner, with its table of conversions: make sweep CORNER=ss_cold
+sweep: venv logic extracted
+	signoff sim $(CONFIG) sweep --corner $(CORNER) --samples 0
 	python3 benches/transfer.py sweep --vdd $(CORNER_VDD) --file build/signoff/tda.sim.sweep/spec/sweep/$(CORNER)/sweep.dat
 
-# Any other bench at one corner: make wakeup CORNER=ff_hot
-$(BENCHES): venv logic
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# Any other bench at one corner, without mismatch: make wakeup CORNER=ff_hot
+$(BENCHES): venv logic extracted
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Stage 1 alone, loaded by stage 2, at one corner: make stage1-offset CORNER=ss_hot
-stage1-offset: venv
-	signoff sim signoff/tda_stage1.toml stage1_offset --corner $(CORNER)
+stage1-offset: venv extracted
+	signoff sim signoff/tda_stage1.toml stage1_offset --corner $(CORNER) --samples 0
 
 # Unit tests of the measurement and netlist scripts
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off run
-signoff: venv logic
+signoff: venv logic extracted
 	signoff run $(CONFIG)
 
 # README results table and transfer plot from the last sign-off run
@@ -82,6 +82,10 @@ results: venv
 
 plot: venv
 	$(PYTHON) scripts/plot_transfer.py
+
+# Cost of every bench run of the last sign-off run
+bench-cost: venv
+	$(PYTHON) scripts/bench_cost.py
 
 # Stage 1 layout
 # Extracted stage 1 that the sign-off simulates: Magic's netlist, parallel fingers merged

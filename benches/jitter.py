@@ -306,12 +306,15 @@ x1 in_p in_n out_p out_n sleep clamp_n vdd 0 tda_stage1
 cloadp out_p 0 {OUTPUT_LOAD:.3g}
 cloadn out_n 0 {OUTPUT_LOAD:.3g}
 
+.options klu
+
 .control
 save {' '.join(vectors)}
 tran {STEP / PICO:g}p {stop / NANO:.3f}n 0 {MAX_STEP / PICO:g}p
 set wr_singlescale
 set wr_vecnames
 wrdata transient.dat {' '.join(vectors)}
+rusage tranpoints totalcputime
 .endc
 .end
 """
@@ -361,6 +364,7 @@ set wr_vecnames
 wrdata noise.dat onoise_spectrum
 setplot noise2
 print onoise_total
+rusage totalcputime
 .endc
 .end
 """

@@ -38,7 +38,9 @@ FIRST_EDGE = 1.5e-9
 CLAMP_RELEASE = 0.5e-9
 OUTPUT_LOAD = "20f"
 STEP = 5e-12
-TAIL_PERIODS = 3
+# The judged run ends this long after its last input edge, once the outputs have fallen
+# again at ss_hot (5.3 ns after the edge in the sweep)
+TAIL = 6.5e-9
 
 # Search
 WARM_UP = 0.0
@@ -50,10 +52,12 @@ SCAN_START = 20e-12
 SCAN_STEP = 10e-12
 SCAN_COUNT = 15
 
-# Twelve steps leave the point within 1.2 fs of the flip. With the trial inputs held high (schematic),
+# Ten steps leave the point within 4.9 fs of the flip. With the trial inputs held high (schematic),
 # 10 fs off the point kept OUT_N back until 4.5 ns after the trial's input edge at ff_cold, the fastest
 # corner, and every tenfold step closer added 0.85 ns there (1.0 ns at ff_hot, 2.5 ns at ss_hot).
-BISECTION_STEPS = 12
+# At twelve steps latch B was still within 13 mV of balance at the next input edge at every corner,
+# so four times further from the flip it stays far inside UNDECIDED for the whole period.
+BISECTION_STEPS = 10
 
 # Judged run
 REFERENCE = "reference"
@@ -143,6 +147,8 @@ xloadn out_n 0 0 vload vload loadn sky130_fd_sc_hd__buf_4
 cloadp out_p 0 {OUTPUT_LOAD}
 cloadn out_n 0 {OUTPUT_LOAD}
 
+.options klu
+
 .control
 save {saved}
 tran {STEP / PICO:g}p {stop / NANO:.6f}n 0 {STEP / PICO:g}p
@@ -150,6 +156,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata {output} {saved}
+rusage tranpoints totalcputime
 .endc
 .end
 """
@@ -297,7 +304,7 @@ def schedule(point):
 
 
 def stop_time(slots):
-    return FIRST_EDGE + (len(slots) + TAIL_PERIODS) * PERIOD
+    return FIRST_EDGE + (len(slots) - 1) * PERIOD + TAIL
 
 
 def match_edges(measured, scheduled, name):
@@ -334,8 +341,9 @@ def judge_run(data, vdd, slots):
         if name not in data:
             raise RecoveryError(f"missing column {name}")
     time = data["time"]
-    if time[-1] < stop_time(slots) - PERIOD:
-        raise RecoveryError(f"the run ends at {time[-1] / NANO:.3f} ns, before its tail")
+    if time[-1] < stop_time(slots) - STEP:
+        raise RecoveryError(f"the run ends at {time[-1] / NANO:.3f} ns, before the end of its tail "
+                            f"at {stop_time(slots) / NANO:.3f} ns")
 
     # Find the input edges of every period
     rises_p, rises_n = edge_times([slot.conversion for slot in slots])
@@ -536,7 +544,7 @@ def run():
     slots = schedule(point)
     text = deck("Recovery from out-of-range inputs", header, netlist, vdd, [slot.conversion for slot in slots],
                 stop_time(slots), JUDGED_PROBES, "judged.dat")
-    progress(f"judged run: {len(slots)} conversions and {TAIL_PERIODS} periods of tail")
+    progress(f"judged run: {len(slots)} conversions and {TAIL / NANO:.1f} ns of tail")
     simulate(folder, "judged", text)
     data = read_table(folder / "judged.dat", JUDGED_PROBES)
     figures = measure_judged(data, vdd, slots)

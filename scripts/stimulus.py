@@ -12,22 +12,39 @@ PERIOD = 4.0
 EDGE = 0.05
 HIGH = 2.5
 INPUT_DELAY = 1.5
-CLOCK_START = 1.0
+RESET_RELEASE = 0.5
+# The first CLK edge already samples EN, so it comes 1 ns after RST_N rises to give the flops
+# their recovery time at ss_cold
+CLOCK_START = 1.5
 SEED = 20261222
 # Sequencer clock to SLEEP and CLAMP_N, in ns
 SEQUENCER_DELAY = 0.5
+# A run ends this long after its last rising input edge: at ss_hot the outputs have fallen
+# again 5.3 ns after it
+TAIL = 6.5
 
 # Sweep order: every step of 2.5 ps from -20 ps to +20 ps once, shuffled, with full-scale jumps both ways
 SWEEP_ORDER = [0, 20, -20, 7.5, -12.5, 17.5, -5, 2.5, -17.5, 12.5, -2.5, -15, 5, -7.5, 15, -10, 10]
 # Falling skew of IN_N against IN_P for each sweep conversion, in ps, so that both extremes
 # of +-300 ps meet full-scale inputs of both signs
 SWEEP_SKEW = [300, -300, 300, -150, 150, 300, -300, 0, -300, 225, -225, 75, -75, 300, 150, -150, 0]
-OFFSET_ORDER = [0, 4, -4, 2, -2, 0]
+# Offset decks: the zero crossing and the slope on either side of it
+OFFSET_ORDER = [0, 4, -4]
+# Sequence: conversions before and after the power cycle
+SEQUENCE_HALF = 16
+# Wake-up: conversions from the enabling edge, enough for four settled ones of each sign
+# after the first good one at ss_cold
+WAKEUP_COUNT = 14
 
 
 def clock_edge(index):
     """Return the time in ns of rising CLK edge number index."""
     return CLOCK_START + index * PERIOD
+
+
+def stop_time(conversions):
+    """Return the end of a run in ns, TAIL after its last rising input edge."""
+    return clock_edge(conversions[-1][0]) + INPUT_DELAY + TAIL
 
 
 def pulse_pairs(conversions):
@@ -52,9 +69,12 @@ def level_points(changes):
 
 
 def source(name, node, points):
-    """Return a PWL voltage source through the bench's 200 ohm source impedance."""
-    body = " ".join(f"{time:.4f}n {value}" for time, value in points)
-    return f"v{name} {node}_source 0 pwl({body})\nr{name} {node}_source {node} 200\n"
+    """Return a PWL voltage source through the bench's 200 ohm source impedance, DC if it never changes."""
+    if len(points) == 1:
+        value = points[0][1]
+    else:
+        value = "pwl(" + " ".join(f"{time:.4f}n {level}" for time, level in points) + ")"
+    return f"v{name} {node}_source 0 {value}\nr{name} {node}_source {node} 200\n"
 
 
 def clock_source(stop_ns):
@@ -64,7 +84,7 @@ def clock_source(stop_ns):
 
 def write(name, conversions, enable, stop_ns, note, clock=True):
     controls = ((clock_source(stop_ns) if clock else "vclk clk_source 0 0\nrclk clk_source clk 200\n")
-                + source("rst", "rst_n", level_points([(0, 0), (0.5, 1)]))
+                + source("rst", "rst_n", level_points([(0, 0), (RESET_RELEASE, 1)]))
                 + source("en", "en", level_points(enable)))
     write_file(name, conversions, controls, stop_ns, note)
 
@@ -84,47 +104,47 @@ def write_file(name, conversions, controls, stop_ns, note):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # Sweep and offset: EN sampled at edge 1, clamps released at edge 3, conversions from edge 4
-    first = 4
-    enable = [(0, 0), (clock_edge(1) - 1.0, 1)]
+    # Sweep and offset: EN sampled at edge 0, clamps released at edge 2, conversions from edge 3
+    first = 3
+    enable = [(0, 1)]
     sweep = [(first + index, delta, skew) for index, (delta, skew) in enumerate(zip(SWEEP_ORDER, SWEEP_SKEW, strict=True))]
-    stop = clock_edge(first + len(sweep) + 3)
-    write("sweep", sweep, enable, stop,
+    write("sweep", sweep, enable, stop_time(sweep),
           f"conversions at CLK edges {first} to {first + len(sweep) - 1}, input order {SWEEP_ORDER} ps, "
           f"falling skew {SWEEP_SKEW} ps; "
           f"power window {clock_edge(first):.1f} ns to {clock_edge(first + len(sweep)):.1f} ns")
 
     offset = [(first + index, delta, 0.0) for index, delta in enumerate(OFFSET_ORDER)]
-    write("offset", offset, enable, clock_edge(first + len(offset) + 3),
+    write("offset", offset, enable, stop_time(offset),
           f"conversions at CLK edges {first} to {first + len(offset) - 1}, input order {OFFSET_ORDER} ps")
 
-    # Stage 1 alone: SLEEP and CLAMP_N switch where the sequencer switches them, then the offset conversions
-    sleep = [(0, 1), (clock_edge(1) + SEQUENCER_DELAY, 0)]
-    clamp = [(0, 0), (clock_edge(3) + SEQUENCER_DELAY, 1)]
-    controls = source("sleep", "sleep", level_points(sleep)) + source("clamp", "clamp_n", level_points(clamp))
-    write_file("stage1_offset", offset, controls, clock_edge(first + len(offset) + 1),
-               f"SLEEP falls at {sleep[1][0]:.1f} ns, CLAMP_N rises at {clamp[1][0]:.1f} ns; "
-               f"conversions at CLK edges {first} to {first + len(offset) - 1}, input order {OFFSET_ORDER} ps")
+    # Stage 1 alone: awake from the operating point, so that VDDV starts settled, and CLAMP_N
+    # released where the sequencer releases it, one period before the offset conversions
+    alone = [(1 + index, delta, skew) for index, (_, delta, skew) in enumerate(offset)]
+    clamp = [(0, 0), (clock_edge(0) + SEQUENCER_DELAY, 1)]
+    controls = source("sleep", "sleep", level_points([(0, 0)])) + source("clamp", "clamp_n", level_points(clamp))
+    write_file("stage1_offset", alone, controls, stop_time(alone),
+               f"SLEEP low throughout, CLAMP_N rises at {clamp[1][0]:.1f} ns; "
+               f"conversions every {PERIOD:.0f} ns from {clock_edge(1) + INPUT_DELAY:.1f} ns, input order {OFFSET_ORDER} ps")
 
-    # Sequence: 24 conversions, a power cycle, 24 more; random inputs and falling skew
+    # Sequence: random inputs and falling skew, a power cycle halfway
     generator = random.Random(SEED)
     conversions = []
-    for index in range(24):
+    for index in range(SEQUENCE_HALF):
         conversions.append((first + index, round(generator.uniform(-20, 20), 2), round(generator.uniform(-300, 300), 1)))
-    down = first + 24
+    down = first + SEQUENCE_HALF
     back = down + 5
-    for index in range(24):
+    for index in range(SEQUENCE_HALF):
         conversions.append((back + 3 + index, round(generator.uniform(-20, 20), 2), round(generator.uniform(-300, 300), 1)))
-    enable = [(0, 0), (clock_edge(1) - 1.0, 1), (clock_edge(down) - 1.0, 0), (clock_edge(back) - 1.0, 1)]
-    write("sequence", conversions, enable, clock_edge(back + 3 + 24 + 3),
+    enable = [(0, 1), (clock_edge(down) - 1.0, 0), (clock_edge(back) - 1.0, 1)]
+    write("sequence", conversions, enable, stop_time(conversions),
           f"seed {SEED}; EN low at edges {down} to {back - 1}, conversions resume at edge {back + 3}; "
           f"IN_N falls up to 300 ps before or after IN_P")
 
-    # Wake-up: asleep with VDDV at 0 V, EN sampled at edge 2, +-20 ps on every edge from there
-    start = 2
-    wakeup = [(start + index, 20.0 if index % 2 == 0 else -20.0, 0.0) for index in range(20)]
-    write("wakeup", wakeup, [(0, 0), (clock_edge(start) - 1.0, 1)], clock_edge(start + 20 + 3),
-          f"EN rises 1 ns before CLK edge {start}; conversions at +-20 ps on edges {start} to {start + 19}")
+    # Wake-up: asleep with VDDV at 0 V, EN sampled at edge 1, +-20 ps on every edge from there
+    start = 1
+    wakeup = [(start + index, 20.0 if index % 2 == 0 else -20.0, 0.0) for index in range(WAKEUP_COUNT)]
+    write("wakeup", wakeup, [(0, 0), (clock_edge(start) - 1.0, 1)], stop_time(wakeup),
+          f"EN rises 1 ns before CLK edge {start}; conversions at +-20 ps on edges {start} to {start + WAKEUP_COUNT - 1}")
 
 
 if __name__ == "__main__":

@@ -170,7 +170,7 @@ def test_deck_connects_both_stages():
     assert "xs1 in_p in_n s2p s2n sleep clamp vdd 0 tda_stage1" in text
     assert "xs2 s2p s2n out_p out_n sleep clamp vdd 0 tda_stage2" in text
     assert f".include {recovery.CELLS}" in text
-    assert "tran 5p 89.500000n 0 5p" in text
+    assert "tran 5p 80.000000n 0 5p" in text
     assert "xloadn out_n 0 0 vload vload loadn sky130_fd_sc_hd__buf_4" in text
 
 
@@ -363,6 +363,15 @@ def test_unscheduled_input_edge_fails():
     rise = recovery.FIRST_EDGE + k * recovery.PERIOD
     data["v(in_n)"] = data["v(in_n)"] + pulses(data["time"], [(rise, rise + recovery.HIGH_TIME)])
     with pytest.raises(recovery.RecoveryError, match="rising edges of v\\(in_n\\)"):
+        recovery.judge_run(data, VDD, slots)
+
+
+def test_run_short_of_its_tail_fails():
+    slots = recovery.schedule(POINT)
+    data = judged_data(slots, clean_outputs(slots))
+    kept = data["time"] <= recovery.stop_time(slots) - 1 * NS
+    data = {name: values[kept] for name, values in data.items()}
+    with pytest.raises(recovery.RecoveryError, match="before the end of its tail"):
         recovery.judge_run(data, VDD, slots)
 
 

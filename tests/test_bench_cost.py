@@ -1,0 +1,163 @@
+# Bench cost table tests
+
+import shutil
+import subprocess
+import sys
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "bench_cost.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import bench_cost  # noqa: E402
+
+
+def deck_folder(base, bench, where, log="cost_deck.log"):
+    folder = base / "spec" / bench / where
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "cost_deck.sp", folder / "run.sp")
+    shutil.copy(CASES / log, folder / "run.log")
+    return folder
+
+
+def command_folder(base, bench, where):
+    folder = base / "spec" / bench / where
+    folder.mkdir(parents=True)
+    for name in ("cost_trial", "cost_noise"):
+        shutil.copy(CASES / f"{name}.sp", folder / f"{name}.sp")
+        shutil.copy(CASES / f"{name}.log", folder / f"{name}.log")
+    return folder
+
+
+def run_script(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+# Numbers and edges
+
+def test_spice_numbers():
+    print("reading SPICE numbers with suffixes")
+    assert bench_cost.spice_number("29.5n") == pytest.approx(29.5e-9)
+    assert bench_cost.spice_number("5p") == pytest.approx(5e-12)
+    assert bench_cost.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert bench_cost.spice_number("1.052500000e-08") == pytest.approx(10.525e-9)
+    with pytest.raises(bench_cost.CostError):
+        bench_cost.spice_number("5x5")
+
+
+def test_edges_of_both_inputs_make_one_conversion():
+    print("counting conversions of the offset-like deck")
+    text = (CASES / "cost_deck.sp").read_text()
+    assert bench_cost.conversions(text) == 3
+
+
+def test_lone_edge_is_a_conversion():
+    print("counting a lone IN_N edge as its own conversion")
+    text = (CASES / "cost_trial.sp").read_text()
+    assert bench_cost.conversions(text) == 2
+
+
+def test_rising_edges_only():
+    print("taking rising edges, not falling ones")
+    edges = bench_cost.rising_edges("0 0 1n 0 1.05n 1.8 3n 1.8 3.05n 0 5n 0 5.05n 1.8")
+    assert edges == pytest.approx([1.05e-9, 5.05e-9])
+
+
+# Runs
+
+def test_deck_run(tmp_path):
+    print("reading one deck run")
+    folder = deck_folder(tmp_path, "offset", "tt_sample_1")
+    (run,) = bench_cost.folder_runs(folder)
+    assert run.seconds == pytest.approx(41.25)
+    assert run.simulated == pytest.approx(29.5e-9)
+    assert run.points == 5907
+    assert run.conversions == 3
+
+
+def test_command_runs_add_up(tmp_path):
+    print("adding the runs of a command bench, a noise run among them")
+    tmp_path.mkdir(exist_ok=True)
+    command_folder(tmp_path, "recovery", "tt")
+    rows = bench_cost.collect(tmp_path)
+    assert len(rows) == 1
+    row = rows[0]
+    assert row.runs == 2
+    assert row.seconds == pytest.approx(15.5)
+    assert row.simulated == pytest.approx(10.5e-9)
+    assert row.points == 2100
+    assert row.conversions == 2
+
+
+def test_rows_in_folder_order(tmp_path):
+    print("one row for each corner, the larger cost in either place")
+    command_folder(tmp_path, "recovery", "ss_hot")
+    deck_folder(tmp_path, "recovery", "ff_cold")
+    rows = bench_cost.collect(tmp_path)
+    assert [row.where for row in rows] == ["ff_cold", "ss_hot"]
+    assert [row.seconds for row in rows] == pytest.approx([41.25, 15.5])
+    other = tmp_path / "other"
+    command_folder(other, "recovery", "ff_cold")
+    deck_folder(other, "recovery", "ss_hot")
+    rows = bench_cost.collect(other)
+    assert [row.seconds for row in rows] == pytest.approx([15.5, 41.25])
+
+
+def test_table_totals(tmp_path):
+    print("printing the table and its totals")
+    deck_folder(tmp_path / "tda", "offset", "tt_sample_1")
+    deck_folder(tmp_path / "tda", "offset", "tt_sample_2")
+    command_folder(tmp_path / "tda", "recovery", "tt")
+    result = run_script(tmp_path / "tda")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    total = [line for line in lines if line.startswith("all ")]
+    assert len(total) == 1 and total[0].split()[-2:] == ["4", "98.0"]
+    offset = [line for line in lines if line.startswith("tda ") and " offset " in line and "tt_sample" not in line]
+    assert offset[0].split()[-2:] == ["2", "82.5"]
+
+
+# Faults
+
+def test_missing_rusage_fails(tmp_path):
+    print("failing on a log without rusage lines")
+    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_no_rusage.log")
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "Total elapsed time" in result.stderr
+
+
+def test_garbled_elapsed_fails(tmp_path):
+    print("failing on an unparsed elapsed time")
+    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_garbled.log")
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "unparsed elapsed time" in result.stderr
+
+
+def test_missing_log_fails(tmp_path):
+    print("failing on a deck without its log")
+    folder = deck_folder(tmp_path, "offset", "tt_sample_1")
+    (folder / "run.log").unlink()
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "no such log" in result.stderr
+
+
+def test_missing_run_folder_fails(tmp_path):
+    print("failing where no sign-off run is")
+    result = run_script(tmp_path / "nothing")
+    assert result.returncode == 1
+    assert "no spec folder" in result.stderr
+
+
+def test_fault_runs_are_listed_last(tmp_path):
+    print("listing a fault's reruns after the sign-off's own runs")
+    deck_folder(tmp_path, "sweep", "tt")
+    fault = tmp_path / "faults" / "stage2_latch_load" / "run"
+    deck_folder(fault, "sweep", "tt")
+    rows = bench_cost.collect(tmp_path)
+    assert [row.config for row in rows] == [tmp_path.name, f"{tmp_path.name} fault stage2_latch_load"]
