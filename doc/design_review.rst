@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before any circuit was built, by working concrete cases
 through it. The table keeps each finding with its failing case, severity, fix and the bench, row or test
 that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan, and
-R13 to R23 from the review of the first transistor-level cut.
+R13 to R23 from the review of the first transistor-level cut, and R24 from the review of what CI costs.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,15 @@ R13 to R23 from the review of the first transistor-level cut.
      - Each pair is held to about 0.1 ps at ss_cold; a layout report prints the pair capacitances.
      - make layout-report (every budgeted pair within its budget but qa against qb, 0.014 fF over, in
        doc/sizing.rst); systematic_offset rows on the extracted stage 1
+   * - R24
+     - A clean-clone CI with an empty HOME on 8 cores failed after 6,899 s, because the sweep and the sequence
+       at tt ran past signoff's 30 minutes for one run. .ci/run started both configurations side by side, each
+       on every core, so 16 simulations shared 8 cores. A quiet run passed in 2,027 s and used 13,293
+       core-seconds, which a two-core machine needs about 6,650 s of its 7,200 s for.
+     - serious
+     - .ci/run runs the configurations one after the other, each with ``signoff run -j $(nproc)``, and prints
+       its wall and CPU time. The decks use KLU, start converting as soon as the sequencer allows, end 6.5 ns
+       after their last input edge and keep only the conversions that their figures need, and the recovery
+       bisection takes ten steps. Every figure stays within a tenth of its distance to its limit.
+     - .ci/run's closing line; ``make bench-cost`` and the cost and before-and-after tables in doc/sizing.rst
+       (Simulation cost)

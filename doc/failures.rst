@@ -428,6 +428,13 @@ before anything is built. The two offset benches with their 30 samples each are 
 A larger largest time step is not the fix: the offset deck at tt without mismatch with ``tran 5p 53n 0
 20p`` ran in 53 s against 132 s but read a gain of 15.72 against 15.03, and with 50 ps 20.2, so the 5 ps
 step stays (``signoff sim signoff/tda.toml offset --corner tt --samples 0``, scratch copies of the deck).
-Not fixed yet: the CI time stays above its aim, written here, until the benches' own length (the
-pre-roll before the first conversion and the tail after the last) or their number of conversions is
-shortened and shown to give the same figures.
+A later clean-clone run that had one more simulation beside it failed after 6,899 s, because .ci/run
+started both configurations side by side, each on every core, so that 16 simulations shared 8 cores and
+the sweep and the sequence at tt ran past signoff's 30 minutes for one run.
+
+The fix is in the benches' own length and in the order of the runs (doc/sizing.rst, Simulation cost).
+Every transient deck uses KLU, the decks start converting as soon as the sequencer allows and end 6.5 ns
+after their last input edge, the offset decks convert three inputs, the sequence and the wake-up deck
+fewer conversions, and the recovery bisection ten steps. .ci/run runs the configurations one after the
+other, each on every core. The CI run of commit f190b82 in a clean clone took 900 s and 5,516 s of CPU
+time on 8 cores, and every figure stayed within a tenth of its distance to its limit.

@@ -383,6 +383,97 @@ at both ends.
 
 .. include:: crossings.rst
 
+Simulation cost
+---------------
+
+CI runs both sign-off configurations whole on every landing, and a CI machine may have only two cores,
+so every bench is budgeted in core-seconds. ``make bench-cost`` (``scripts/bench_cost.py``) prints each
+bench at each corner or mismatch sample from the run folders of the last sign-off run: its ngspice runs,
+their core-seconds, the simulated time, the conversions and the transient time points. The core-seconds
+are the elapsed time that ngspice reports for each run (``rusage totalcputime``, which ngspice 45 gives as
+elapsed time), and they equal its CPU time only because .ci/run never starts more runs than there are
+cores. In the CI run below they add up to 5,416 s, against 5,516 s of CPU time that .ci/run measured for
+everything that it ran, the build and the tests included.
+
+The decks were shortened without changing what they judge:
+
+- Every transient deck uses KLU (``.options klu``). The .noise deck of the jitter bench keeps Sparse,
+  because KLU breaks .noise.
+- EN is high from the start, so the sequencer wakes at the first CLK edge (1.5 ns, 1 ns after RST_N
+  rises), and the first conversion still comes one period after the clamp release. The stage-1 offset
+  deck starts awake from the operating point, so VDDV starts settled, and releases the clamp one period
+  before its first conversion. The wake-up deck enables at the second CLK edge and still starts from
+  VDDV at 0 V.
+- Each deck ends 6.5 ns after its last input edge, when the outputs have fallen again at ss_hot (5.3 ns
+  after the edge in the sweep).
+- The offset decks convert 0, +4 and −4 ps instead of six inputs, the sequence converts 16 times on
+  either side of its power cycle instead of 24, and the wake-up deck converts 14 times instead of 20.
+  The first good wake-up conversion is the fourth at ss_cold, so eight are left for the settled outputs.
+- The recovery bisection takes ten steps instead of twelve, and its judged run ends like the decks. With
+  twelve steps latch B was within 13 mV of balance at the next input edge at every corner, against the
+  0.25 VDD at which the bench counts it as decided.
+- The sweep keeps its 17 conversions, and every deck keeps its 5 ps largest step (doc/failures.rst, Time
+  step of the whole-circuit benches).
+
+The table gives the cost of each bench before and after, in core-seconds. Before is the sign-off run of
+commit c6f6d21, both configurations side by side with ``-j 5`` and ``-j 3`` on 8 cores, timed from its
+run folders' file times because those decks printed no rusage. After is the CI run of commit f190b82 in
+a clean clone (``make bench-cost``). The simulated time, conversions and time points are those of one
+run, before and after.
+
+.. code-block:: text
+
+   run         bench          corner or sample   runs  before s  after s   sim ns       conversions  points
+   tda         sweep          tt, each corner       5      1529      644   97.0 / 85.5   17 / 17    20095 / 17753
+   tda         sweep          ss_hot, 5 samples     5      1032      631   97.0 / 85.5   17 / 17    20095 / 17753
+   tda         sequence       tt                    1       865      254  253.0 / 177.5  48 / 32    52642 / 36886
+   tda         offset         tt, 30 samples       30      5686     1257   53.0 / 29.5    6 / 3     10890 / 6053
+   tda         wakeup         each corner           5      1340      450  101.0 / 65.5   20 / 14    20883 / 13567
+   tda         recovery       each corner       93 / 83   1817     1157  268.0 / 237.5  53 / 49    54829 / 48629
+   tda         jitter         each corner          10       150       92   17.5 / 17.5    4 / 4      9229 / 9229
+   tda         leakage        each corner, 125 C    5        37       23   20 us          0          - / 426
+   tda         fault stage2_latch_load, sweep tt    1       187      121   97.0 / 85.5   17 / 17    20095 / 17753
+   tda_stage1  stage1_offset  each corner           5       332       98   45.0 / 21.5    6 / 3      9131 / 4366
+   tda_stage1  stage1_offset  tt, 30 samples       30      1865      603   45.0 / 21.5    6 / 3      9131 / 4366
+   tda_stage1  fault stage1_clamp_detour            5       347       86   45.0 / 21.5    6 / 3      9131 / 4366
+   all                                                    15187     5416
+
+The recovery and jitter figures of one run are those at tt. There the recovery bench ran 17 trials and
+its judged run before and 15 trials after (15 to 21 trials at the other corners before, 13 to 19 after),
+and the jitter bench runs a transient and a .noise analysis.
+The offset samples took 190 s each before and 42 s after, and the stage-1 offset samples 62 s and 20 s.
+The longest single run is now the sequence (254 s), and the longest bench at one corner the recovery at
+ss_hot (257 s in 20 runs), both within the 600 core-seconds that one simulation may take. The whole
+``.ci/run`` took 900 s of wall time and 5,516 s of CPU time on 8 cores, against 2,027 s and 13,293 s in
+the CI run of the same circuit before (R24 in doc/design_review.rst), so a two-core machine needs about
+46 minutes of its two hours.
+
+Every figure of the two runs was compared by ``scripts/compare_runs.py signoff/NAME.toml BEFORE AFTER``,
+which holds each figure to a tenth of its distance to its nearer limit, each error count to the same
+value, each offset sigma to 0.05 ps and each offset sample to 0.1 ps. None moved by more. The table gives
+the largest change of each row, against what it may move, with the corner where it lies:
+
+.. code-block:: text
+
+   run         row                 figures  largest change at     before     after    change  allowed
+   tda         gain_typical          1      tt                    16.245    16.246   +0.0004    0.375
+   tda         gain                  5      ff_cold               16.549    16.550   +0.0009    0.855
+   tda         linearity             5      ff_cold (%)            7.309     7.299   -0.010     0.269
+   tda         function              5      every corner           0         0        0         0
+   tda         function_typical      1      tt                     0         0        0         0
+   tda         offset sigma          1      tt, 30 samples (ps)    1.4735    1.4875  +0.014     0.05
+   tda         offset samples       30      sample 2 (ps)         -1.1501   -1.1829  -0.033     0.1
+   tda         wakeup                5      every corner (ns)     equal to 0.1 ps
+   tda         power                 1      tt (mW)                3.3980    3.3980   -0.000002  0.090
+   tda         jitter                5      every corner          equal to every printed digit
+   tda         leakage               5      ff_cold (uA)           0.065397  0.065397 +0.0000007 0.094
+   tda         recovery              5      every corner           0         0        0         0
+   tda         systematic_offset     5      ff_cold (ps)           0.1784    0.1794   +0.001     0.082
+   tda         function_mismatch     5      every sample           0         0        0         0
+   tda_stage1  offset sigma          1      tt, 30 samples (ps)    1.0846    1.0914  +0.0069    0.05
+   tda_stage1  offset samples       30      sample 17 (ps)         1.7525    1.7719  +0.019     0.1
+   tda_stage1  systematic_offset     5      tt (ps)                0.1473    0.1493  +0.002     0.085
+
 What was and was not run
 ------------------------
 
@@ -392,4 +483,6 @@ repeated since. The layout report is of the drawn stage as committed; the G1 fig
 order are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off
 run with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench
 at tt (30 samples), on the stage-1 offset bench at tt (30 samples, signoff/tda_stage1.toml) and on
-the sweep at ss_hot (5 samples, the function_mismatch row).
+the sweep at ss_hot (5 samples, the function_mismatch row). The cost tables above come from the run folders of those
+two sign-off runs and were not repeated on another machine; a two-core figure is the CPU time divided by
+two and was not run.

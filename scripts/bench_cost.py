@@ -70,6 +70,17 @@ class Run:
     conversions: int
 
 
+def logged(pattern, log, text, label, request, kind):
+    """The one value that a rusage line of the log gives."""
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise CostError(f"{log}: {len(found)} lines '{label}', one expected (rusage {request})")
+    try:
+        return kind(found[0])
+    except ValueError:
+        raise CostError(f"{log}: unparsed {label.lower()} {found[0]!r}") from None
+
+
 def read_run(deck, log):
     """Cost of one ngspice run from its deck and its log, which ends with ngspice's rusage lines."""
     if not deck.is_file():
@@ -78,26 +89,14 @@ def read_run(deck, log):
         raise CostError(f"{log}: no such log")
     deck_text = deck.read_text(errors="replace")
     log_text = log.read_text(errors="replace")
-    elapsed = ELAPSED.findall(log_text)
-    if len(elapsed) != 1:
-        raise CostError(f"{log}: {len(elapsed)} lines 'Total elapsed time', one expected (rusage totalcputime)")
-    try:
-        seconds = float(elapsed[0])
-    except ValueError:
-        raise CostError(f"{log}: unparsed elapsed time {elapsed[0]!r}") from None
+    seconds = logged(ELAPSED, log, log_text, "Total elapsed time", "totalcputime", float)
     tran = TRAN.findall(deck_text)
     if len(tran) > 1:
         raise CostError(f"{deck}: {len(tran)} tran lines, at most one expected")
     simulated, points = 0.0, 0
     if tran:
         simulated = spice_number(tran[0][1])
-        found = POINTS.findall(log_text)
-        if len(found) != 1:
-            raise CostError(f"{log}: {len(found)} lines 'Transient timepoints', one expected (rusage tranpoints)")
-        try:
-            points = int(found[0])
-        except ValueError:
-            raise CostError(f"{log}: unparsed time points {found[0]!r}") from None
+        points = logged(POINTS, log, log_text, "Transient timepoints", "tranpoints", int)
     return Run(seconds, simulated, points, conversions(deck_text))
 
 

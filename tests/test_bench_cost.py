@@ -135,7 +135,7 @@ def test_garbled_elapsed_fails(tmp_path):
     deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_garbled.log")
     result = run_script(tmp_path)
     assert result.returncode == 1
-    assert "unparsed elapsed time" in result.stderr
+    assert "unparsed total elapsed time" in result.stderr
 
 
 def test_missing_log_fails(tmp_path):
@@ -161,3 +161,11 @@ def test_fault_runs_are_listed_last(tmp_path):
     deck_folder(fault, "sweep", "tt")
     rows = bench_cost.collect(tmp_path)
     assert [row.config for row in rows] == [tmp_path.name, f"{tmp_path.name} fault stage2_latch_load"]
+
+
+def test_transient_without_time_points_fails(tmp_path):
+    print("failing on a transient run whose log lacks its time points")
+    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_no_points.log")
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "Transient timepoints" in result.stderr

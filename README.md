@@ -30,8 +30,9 @@ standard cells.
 
 ## Results
 
-Stage 1 is drawn (see Layout). Every figure is from `signoff run signoff/tda.toml` as CI runs it,
-with stage 1 extracted from its layout and stage 2 as a schematic with its estimated wire loads. Corners: tt (1.8 V, 27 °C), ss_cold and ss_hot (ss,
+Stage 1 is drawn (see Layout). Every figure is from `signoff run signoff/tda.toml` as CI runs it
+(the CI run of commit f190b82 in a clean clone), with stage 1 extracted from its layout and stage 2 as
+a schematic with its estimated wire loads. Corners: tt (1.8 V, 27 °C), ss_cold and ss_hot (ss,
 1.62 V, −40 °C and 125 °C, R and C high), ff_cold and ff_hot (ff, 1.98 V, −40 °C and 125 °C, R and C
 low). The rows after the specification's are the project's own: the systematic offset, the sweep
 under 5 mismatch samples at ss_hot, and the recovery from out-of-range inputs.
@@ -41,16 +42,16 @@ under 5 mismatch samples at ss_hot, and the recovery from out-of-range inputs.
 |---|---|---|---|---|---|---|---|
 | gain_typical: best-fit time gain over +-20 ps at 250 MS/s | at least 12 and at most 20 | 16.25 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | gain: best-fit time gain over +-20 ps at 250 MS/s | at least 8 and at most 32 | 16.25 | 15.85 | 16.73 | 16.55 | 16.23 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
-| linearity: largest deviation from the best-fit line over +-20 ps, in percent of full-scale output | at most 10 % | 2.506 | 3.268 | 1.46 | 7.309 | 1.799 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
+| linearity: largest deviation from the best-fit line over +-20 ps, in percent of full-scale output | at most 10 % | 2.5 | 3.27 | 1.459 | 7.299 | 1.795 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | function: conversions of the sweep with a missing output edge or the wrong sign | at most 0 | 0 | 0 | 0 | 0 | 0 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | function_typical: conversions of a pseudo-random sequence off the best-fit line by more than 10% of full scale, missing or of the wrong sign | at most 0 | 0 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
-| offset: input-referred offset, fixed-seed mismatch samples, sigma of 30 samples | at most 2 ps | 1.474 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
+| offset: input-referred offset, fixed-seed mismatch samples, sigma of 30 samples | at most 2 ps | 1.487 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | wakeup: from enable to the first output within the gain limits | at most 20 ns | 13.36 | 17.96 | 14.92 | 12.46 | 13.19 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | power: supply power at 250 MS/s | at most 2.5 mW | 3.398 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | jitter (stretch): input-referred rms jitter, estimated from .noise of the latch node at its crossing over its slew | at most 0.5 ps | 0.03579 | 0.04891 | 0.07164 | 0.02407 | 0.0347 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | leakage (stretch): supply current while powered down, at 125 °C | at most 1 uA | 0.02525 | 0.01866 | 0.01866 | 0.0654 | 0.0654 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | recovery: in-range conversions in error from the second one after a metastable stage-2 latch or a lone input edge, on either side | at most 0 | 0 | 0 | 0 | 0 | 0 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
-| systematic_offset: zero of the best-fit line without mismatch, referred to the input; the schematic is symmetric, so this bounds what layout and asymmetric loads add | at least -1 ps and at most 1 ps | 0.149 | 0.1032 | 0.626 | 0.1784 | 0.3135 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
+| systematic_offset: zero of the best-fit line without mismatch, referred to the input; the schematic is symmetric, so this bounds what layout and asymmetric loads add | at least -1 ps and at most 1 ps | 0.1495 | 0.103 | 0.626 | 0.1794 | 0.3138 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 | function_mismatch: conversions of the sweep with a missing output edge or the wrong sign, every one of 5 fixed-seed mismatch samples, worst of 5 samples | at most 0 |  |  | 0 |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 <!-- end of results -->
 
@@ -68,7 +69,7 @@ edges; not repeated on the present stage 1).
 With stage 1 extracted, one row that the schematic met is not met: the power at tt (3.40 mW against
 2.5 mW). The first drawn stage 1 met the whole amplifier's offset only just (1.998 ps) and missed the
 offset of stage 1 alone (2.85 ps), because its wiring slowed the nodes on which mismatch acts; stage 1
-now carries twice its widths and long-path MIM area, which meets both offset rows (1.47 ps and 1.08 ps)
+now carries twice its widths and long-path MIM area, which meets both offset rows (1.49 ps and 1.09 ps)
 and costs 0.74 mW. doc/failures.rst records the attempts for both rows. Rows that are not met yet, and
 every part of the specification not built yet, are listed in [signoff/pending](signoff/pending) with
 their reasons. doc/sizing.rst gives the block figures at the five corners and at the crossings of the
@@ -89,8 +90,8 @@ short sweep around zero):
 <!-- results stage1: generated by scripts/results_table.py from a sign-off run; do not edit -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| offset: input-referred offset of stage 1 alone, extracted, fixed-seed mismatch samples, sigma of 30 samples | at most 2 ps | 1.085 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda_stage1.toml |
-| systematic_offset: zero of the best-fit line of stage 1 alone without mismatch, referred to the input, which is the drawn stage's systematic offset | at least -1 ps and at most 1 ps | 0.1473 | 0.1389 | 0.2339 | 0.1018 | 0.1554 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda_stage1.toml |
+| offset: input-referred offset of stage 1 alone, extracted, fixed-seed mismatch samples, sigma of 30 samples | at most 2 ps | 1.091 |  |  |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda_stage1.toml |
+| systematic_offset: zero of the best-fit line of stage 1 alone without mismatch, referred to the input, which is the drawn stage's systematic offset | at least -1 ps and at most 1 ps | 0.1493 | 0.1401 | 0.2343 | 0.1017 | 0.1563 | tda_stage1 extracted, the rest schematic, signoff run signoff/tda_stage1.toml |
 <!-- end of results stage1 -->
 
 doc/sizing.rst gives the extracted capacitance of every matched pair.
@@ -133,8 +134,8 @@ read_slang, GNU make, Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Python 
 matplotlib, pytest, gdstk) are installed in a venv under build/ by `make venv`. The layout picture
 needs KLayout's Python module, in the Python that `$PYTHON_EXE` names.
 
-Run the main job, the transfer sweep at typical, which prints the gain and the transfer one
-conversion a line:
+Run the main job, the transfer sweep at typical without mismatch, which builds the sequencer, the
+stage-1 layout and its extraction first and prints the gain and the transfer one conversion a line:
 
     make sweep CORNER=tt
 
@@ -146,12 +147,19 @@ Other targets: `make logic` (synthesis and transistor netlist of the sequencer),
 (gm/ID and inverter delay tables), `make characterize` (τ, T_off, decision and recovery of each
 stage at the five corners, doc/sizing.rst), `make gate` (header bench), `make sensitivity` (offset
 sensitivity of every device and net), `make crossings` (sweep and recovery at the crossings of the
-ranges), one bench at one corner with `make wakeup CORNER=ff_hot` or `make recovery CORNER=ss_hot`,
+ranges), one bench at one corner without mismatch with `make wakeup CORNER=ff_hot` or
+`make recovery CORNER=ss_hot`,
 `make layout` (the stage-1 GDS in build/layout/), `make extracted` (its extraction with parallel
 fingers merged, which the sign-off simulates), `make layout-report` (pair capacitances and area
 of the extracted stage 1), `make layout-picture` (doc/layout.png), `make stage1-offset` (stage 1 alone,
-extracted), and the whole sign-off with `make signoff`. After a sign-off run, `make results` writes the results table above and
-`make plot` the transfer plot. CI runs `.ci/run`.
+extracted), and the whole sign-off with `make signoff`. After a sign-off run, `make results` writes the results table above,
+`make plot` the transfer plot and `make bench-cost` the cost of every bench run (doc/sizing.rst,
+Simulation cost). `scripts/compare_runs.py` sets the figures of two sign-off runs side by side, each
+against a tenth of its distance to its limit.
+
+CI runs `.ci/run`. It runs the two sign-off configurations one after the other, each on every core
+that `nproc` reports, so that no more simulations run at once than there are cores, and it ends by
+printing its wall time and its CPU time (user and system time of everything that it ran).
 
 ## Files
 
@@ -161,7 +169,7 @@ extracted), and the whole sign-off with `make signoff`. After a sign-off run, `m
 | layout/tda_stage1.py | gdstk drawing of stage 1 |
 | rtl/tda_seq.sv | power sequencer |
 | benches/ | whole-circuit decks, their stimulus (generated by scripts/stimulus.py) and the measurement scripts |
-| scripts/ | tables, characterisation, header bench, synthesis and netlisting |
+| scripts/ | tables, characterisation, header bench, synthesis and netlisting, run cost and the comparison of two runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | sizing, design review and design failures |
 | tests/ | tests of the measurement and netlist scripts, their cases and the planted faults |
