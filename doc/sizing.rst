@@ -446,7 +446,11 @@ The longest single run is now the sequence (254 s), and the longest bench at one
 ss_hot (257 s in 20 runs), both within the 600 core-seconds that one simulation may take. The whole
 ``.ci/run`` took 900 s of wall time and 5,516 s of CPU time on 8 cores, against 2,027 s and 13,293 s in
 the CI run of the same circuit before (R24 in doc/design_review.rst), so a two-core machine needs about
-46 minutes of its two hours.
+46 minutes of its two hours. A second clean-clone CI run of the same decks (commit e25d661) gave the same
+figures to every digit in 1,016 s and 6,289 s of CPU time (6,182 core-seconds in ``make bench-cost``,
+the offset samples 53 s each against 42 s). The same run costs about 15% more or less from one CI run to
+the next on this machine, so the 7,000 core-seconds that the CI may spend before the model and the flow
+are built leave about a tenth in hand.
 
 Every figure of the two runs was compared by ``scripts/compare_runs.py signoff/NAME.toml BEFORE AFTER``,
 which holds each figure to a tenth of its distance to its nearer limit, each error count to the same
