@@ -15,7 +15,7 @@ vinn in_n 0 0
 * Gear integration: the trapezoidal rule rings on the idle nodes at these long steps
 .option method=gear
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

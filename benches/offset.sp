@@ -4,7 +4,7 @@ TDA input-referred offset
 .include benches/fixture.inc
 .include benches/stimulus/offset.inc
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

@@ -4,7 +4,7 @@ TDA pseudo-random sequence with a power cycle
 .include benches/fixture.inc
 .include benches/stimulus/sequence.inc
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

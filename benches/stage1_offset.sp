@@ -12,7 +12,7 @@ xs2 s2p s2n out_p out_n sleep clamp_n vdd 0 tda_stage2
 cloadp out_p 0 20f
 cloadn out_n 0 20f
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

@@ -4,7 +4,7 @@ TDA transfer sweep at 250 MS/s
 .include benches/fixture.inc
 .include benches/stimulus/sweep.inc
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

@@ -7,7 +7,7 @@ TDA wake-up from sleep
 * start with both virtual supplies discharged
 .ic v(xdut.xs1.vddv)=0 v(xdut.xs2.vddv)=0
 
-* KLU solver: the same figures as Sparse in three quarters of the time
+* KLU solver
 .options klu
 
 .control

@@ -122,29 +122,20 @@ def test_table_totals(tmp_path):
 
 # Faults
 
-def test_missing_rusage_fails(tmp_path):
-    print("failing on a log without rusage lines")
-    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_no_rusage.log")
+@pytest.mark.parametrize("log, message", [
+    ("cost_no_rusage.log", "Total elapsed time"),
+    ("cost_garbled.log", "unparsed total elapsed time"),
+    ("cost_no_points.log", "Transient timepoints"),
+    (None, "no such log"),
+])
+def test_bad_log_fails(tmp_path, log, message):
+    print(f"failing on {log or 'a missing log'}")
+    folder = deck_folder(tmp_path, "offset", "tt_sample_1", log=log or "cost_deck.log")
+    if log is None:
+        (folder / "run.log").unlink()
     result = run_script(tmp_path)
     assert result.returncode == 1
-    assert "Total elapsed time" in result.stderr
-
-
-def test_garbled_elapsed_fails(tmp_path):
-    print("failing on an unparsed elapsed time")
-    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_garbled.log")
-    result = run_script(tmp_path)
-    assert result.returncode == 1
-    assert "unparsed total elapsed time" in result.stderr
-
-
-def test_missing_log_fails(tmp_path):
-    print("failing on a deck without its log")
-    folder = deck_folder(tmp_path, "offset", "tt_sample_1")
-    (folder / "run.log").unlink()
-    result = run_script(tmp_path)
-    assert result.returncode == 1
-    assert "no such log" in result.stderr
+    assert message in result.stderr
 
 
 def test_missing_run_folder_fails(tmp_path):
@@ -161,11 +152,3 @@ def test_fault_runs_are_listed_last(tmp_path):
     deck_folder(fault, "sweep", "tt")
     rows = bench_cost.collect(tmp_path)
     assert [row.config for row in rows] == [tmp_path.name, f"{tmp_path.name} fault stage2_latch_load"]
-
-
-def test_transient_without_time_points_fails(tmp_path):
-    print("failing on a transient run whose log lacks its time points")
-    deck_folder(tmp_path, "offset", "tt_sample_1", log="cost_no_points.log")
-    result = run_script(tmp_path)
-    assert result.returncode == 1
-    assert "Transient timepoints" in result.stderr

@@ -148,23 +148,25 @@ def test_missing_sample_fails(tmp_path):
         lines_by_key(before, after)
 
 
-def test_garbled_values_fail(tmp_path):
-    print("an unparsed value in values.csv")
-    before = run_folder(tmp_path / "before")
-    after = run_folder(tmp_path / "after")
-    path = after / "spec" / "values.csv"
+def garble_values(run):
+    path = run / "spec" / "values.csv"
     path.write_text(path.read_text().replace("16.0", "16.0 ps", 1))
-    with pytest.raises(compare_runs.CompareError, match="unparsed record"):
-        lines_by_key(before, after)
 
 
-def test_garbled_sample_log_fails(tmp_path):
-    print("a sample log without its figure")
+def garble_sample_log(run):
+    (run / "spec" / "offset" / "tt_sample_2" / "post.log").write_text("transfer: error: cannot pair inputs\n")
+
+
+@pytest.mark.parametrize("garble, message", [
+    (garble_values, "unparsed record"),
+    (garble_sample_log, "0 lines 'offset_ps"),
+])
+def test_garbled_run_fails(tmp_path, garble, message):
+    print(f"a later run with {garble.__name__.replace('_', ' ')}")
     before = run_folder(tmp_path / "before")
     after = run_folder(tmp_path / "after")
-    log = after / "spec" / "offset" / "tt_sample_2" / "post.log"
-    log.write_text("transfer: error: cannot pair inputs\n")
-    with pytest.raises(compare_runs.CompareError, match="0 lines 'offset_ps"):
+    garble(after)
+    with pytest.raises(compare_runs.CompareError, match=message):
         lines_by_key(before, after)
 
 
