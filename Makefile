@@ -3,7 +3,7 @@
 PYTHON ?= build/venv/bin/python
 CORNER ?= tt
 CONFIG = signoff/tda.toml
-BENCHES = sequence offset wakeup leakage jitter recovery
+BENCHES = sequence offset wakeup leakage jitter recovery model
 CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); import corners; print(corners.corners()['$(CORNER)']['vdd'])")
 
 export TMPDIR := /tmp
@@ -39,8 +39,8 @@ build/logic/tda_seq.sp: build/logic/tda_seq.v scripts/seq_spice.py
 stimulus:
 	python3 scripts/stimulus.py
 
-# Block characterisation and the gate bench
-characterize: venv logic
+# Block characterisation of both stages and the header bench, on the decks benches/stages.sp and benches/gate_*.sp
+characterize: venv extracted
 	$(PYTHON) scripts/characterize.py
 
 gate: venv

@@ -46,7 +46,7 @@ SLEW_WINDOW = 5e-12
 
 TRANSIENT_COLUMNS = ("v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)", "v(x1.sa)", "v(x1.ra)",
                      "v(x1.qa)", "v(x1.qba)", "v(x1.xxora.x)", "v(x1.vddv)")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+SPICEINIT = waveform.SPICEINIT
 
 # Stage 1 is drawn in halves: the first half of latch A stands for its set and reset
 # edges and its filter node. The drawn stage's extracted netlist is flat, with the
@@ -377,24 +377,7 @@ def simulate(folder, name, text):
 # Command
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise JitterError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise JitterError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    if not 0 < vdd < 5:
-        raise JitterError(f"SIGNOFF_VDD {vdd} is not a supply")
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = pathlib.Path(os.environ[name]).resolve()
-        if not path.is_file():
-            raise JitterError(f"{name} {path}: no such file")
-        paths[name] = path
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return folder, vdd, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
+    return waveform.signoff_environment(JitterError)
 
 
 def run():

@@ -70,7 +70,7 @@ UNDECIDED = 0.25
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELLS = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+SPICEINIT = waveform.SPICEINIT
 
 
 class RecoveryError(Exception):
@@ -495,26 +495,10 @@ def measure_judged(data, vdd, slots):
 # Command
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RecoveryError(f"{', '.join(missing)} not set")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise RecoveryError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    if not 0 < vdd < 5:
-        raise RecoveryError(f"SIGNOFF_VDD {vdd} is not a supply")
-    paths = {}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = pathlib.Path(os.environ[name]).resolve()
-        if not path.is_file():
-            raise RecoveryError(f"{name} {path}: no such file")
-        paths[name] = path
+    found = waveform.signoff_environment(RecoveryError)
     if not CELLS.is_file():
         raise RecoveryError(f"standard cells {CELLS}: no such file")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return folder, vdd, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
+    return found
 
 
 def run():

@@ -1,6 +1,7 @@
 """Waveforms written by ngspice"""
 
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -76,8 +77,22 @@ def simulate(folder, name, text, error):
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    return run_deck(folder, name, deck, error)
+
+
+def run_deck(folder, name, deck, error):
+    """Run a deck file in batch mode with the folder as working directory, logging to NAME.log.
+
+    Relative includes resolve first in the folder (its header.spice and cells.spice), then
+    beside the deck.
+    """
+    folder = pathlib.Path(folder).resolve()
+    deck = pathlib.Path(deck).resolve()
+    if not deck.is_file():
+        raise error(f"{deck}: no such deck")
+    argument = deck.name if deck.parent == folder else str(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", argument], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise error("ngspice is not on PATH") from None
     log = result.stdout + result.stderr
@@ -88,3 +103,65 @@ def simulate(folder, name, text, error):
         if re.match(r"\s*error\b", line, flags=re.IGNORECASE) or re.search(r"aborted|timestep too small", line, re.I):
             raise error(f"ngspice on {deck}: {line.strip()}")
     return log
+
+
+# One thread for each ngspice run, HSPICE compatibility for the kit's models
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+MEASURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def read_measures(log, names, error):
+    """Values that .meas printed to a log as 'name = value', each name exactly once in value.
+
+    A name that is missing, printed as failed, unparsed or not finite is an error. ngspice
+    prints a par() measure twice, so a repeat of the same value is allowed.
+    """
+    found = {}
+    wanted = {name.lower() for name in names}
+    for line in log.splitlines():
+        if re.search(r"\bfailed!", line):
+            match = re.match(r"\s*\.meas\w*\s+\w+\s+(\w+)", line, re.IGNORECASE)
+            if match and match.group(1).lower() in wanted:
+                raise error(f"measure {match.group(1)} failed: {line.strip()[:120]}")
+            continue
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise error(f"measure {name}: cannot read {match.group(2)!r} as a number") from None
+        if not math.isfinite(value):
+            raise error(f"measure {name} is not finite")
+        if name in found and found[name] != value:
+            raise error(f"measure {name} printed twice with different values")
+        found[name] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise error(f"no value for measure {shown}")
+    return {name: found[name.lower()] for name in names}
+
+
+def signoff_environment(error):
+    """Run folder, supply, corner header and cell netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise error(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    if not 0 < vdd < 5:
+        raise error(f"SIGNOFF_VDD {vdd} is not a supply")
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = pathlib.Path(os.environ[name]).resolve()
+        if not path.is_file():
+            raise error(f"{name} {path}: no such file")
+        paths[name] = path
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return folder, vdd, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]

@@ -47,7 +47,8 @@ R13 to R23 from the review of the first transistor-level cut, and R24 from the r
      - τ taken as C/g_m at VDD/2 misses the latch's real regeneration, and a 10% error in τ is a 25% gain error.
      - serious
      - τ is the slope of T_out against ln Δ from the later edge, on the latch with its own edges, load and filter.
-     - scripts/characterize.py (doc/sizing.rst); the model that uses it comes later (signoff/pending, model)
+     - benches/stages.sp, which the model bench runs at every corner for the model's τ and T_off (row
+       model_gain) and make characterize runs for doc/sizing.rst
    * - R6
      - Near ΔT = 0 the sign of a correct output is set by the residual offset, so a sign test fails.
      - serious
@@ -58,7 +59,8 @@ R13 to R23 from the review of the first transistor-level cut, and R24 from the r
        2 ps.
      - serious
      - Stage 2 gets its own share of the budget, and sizes come from the kit's mismatch expressions.
-     - offset (30 samples); the first cut misses this row and it stands in signoff/pending with its figure
+     - offset (30 samples, met); the model gives each group's share from the sensitivity study
+       (``python3 model/tda.py BLOCKS --sensitivity CSV``, doc/model.rst)
    * - R8
      - A decap for a whole conversion cannot charge in one cycle at 20 mA, and the header is three times weaker
        at ss_cold, so the first good output comes near 28 ns.

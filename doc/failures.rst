@@ -438,3 +438,14 @@ after their last input edge, the offset decks convert three inputs, the sequence
 fewer conversions, and the recovery bisection ten steps. .ci/run runs the configurations one after the
 other, each on every core. The CI run of commit f190b82 in a clean clone took 900 s and 5,516 s of CPU
 time on 8 cores, and every figure stayed within a tenth of its distance to its limit.
+
+Block deck edges read to 0.1 ps
+-------------------------------
+
+The first block deck timed every edge with ``.meas tran NAME when v(NODE)=VDD/2 rise=K``. ngspice 45
+prints such a result to six significant digits, so an edge at 40 ns was read to 0.1 ps, a tenth of the
+smallest latch imbalance step of the fit. Each edge is now measured from its conversion's nominal start
+(``trig at=START targ v(NODE) val=VDD/2 rise=K``), which prints the difference to seven digits, and
+``benches/stages.py`` adds the start back. A ``find par('...')`` measure of the recovery failed in the
+same deck, because ngspice evaluates par() through a hidden node that the deck's ``.save`` list left
+out. The deck now computes each stage's spread in a B-source of its own whose node is saved.

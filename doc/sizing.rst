@@ -8,11 +8,9 @@ nodes. Both devices use the same channel length, so the ratio follows the corner
 gate and MIM capacitance on each node sets how far the capacitor corner cancels. Stage 2 holds its
 own inputs until both of its latches have decided, and its T_off is about G1 times stage 1's.
 
-The block figures below are from the schematic with the estimated wire loads of the stage files,
-as stage 1 stood before it was drawn: one delay line, two whole latches and a 1 µm MIM on each latch
-node. Stage 1 is now drawn (see Layout), in four halves of those sizes and without latch MIMs, and
-every whole-circuit figure of the README comes from its extracted layout with stage 2 as a schematic.
-The block runs were not repeated on the drawn stage.
+Stage 1 is drawn (see Layout), in four halves of the undrawn stage's sizes and without latch MIMs.
+The block figures below and every whole-circuit figure of the README come from its extracted layout,
+with stage 2 as a schematic with the estimated wire loads of its stage file.
 
 Sizes and the tables
 --------------------
@@ -68,14 +66,18 @@ the MIMs were then retuned for τ and T_off:
 Block characterisation
 ----------------------
 
-``scripts/characterize.py`` (``make characterize``) instantiates ``tda_stage1`` feeding
-``tda_stage2`` exactly as ``tda_top`` does, with each stage's own header and wire loads, SLEEP tied
-to VSS and CLAMP_N released 1 ns before the first input, as the sequencer releases it. IN_P and IN_N
-are driven through 200 Ω with 50 ps edges, 2.5 ns high and 1.5 ns low. OUT_P and OUT_N carry the top
-level's output clamp devices (held off), a sky130_fd_sc_hd__buf_4 input and 20 fF. One run per corner
+The block deck ``benches/stages.sp`` instantiates ``tda_stage1`` feeding ``tda_stage2`` exactly as
+``tda_top`` does, with each stage's own header and wire loads, SLEEP low from the operating point and
+CLAMP_N released at 2 ns, one period before the first input, as the sequencer releases it. IN_P and
+IN_N are driven through 200 Ω with 50 ps edges, 2.5 ns high and 1.5 ns low. OUT_P and OUT_N carry
+the top level's output clamp devices (held off), a sky130_fd_sc_hd__buf_4 input and 20 fF. One run
 converts a warm-up pulse, the nine inputs from −20 ps to +20 ps in steps of 5 ps (in the order 0,
-+20, −20, +5, −15, +15, −5, +10, −10 ps) and a tail pulse. Only the nine are measured. Every edge is
-timed at VDD/2.
++20, −20, +5, −15, +15, −5, +10, −10 ps) and a tail pulse, and only the nine are measured. Every
+edge is timed at VDD/2 by a ``.meas`` of the deck (``benches/stimulus/stages_meas.inc``, generated
+with the stimulus by ``scripts/stimulus.py``), and ``benches/stages.py`` only checks that each edge
+lies in its own conversion and fits the figures. ``make characterize`` runs the deck at the five
+corners on the extracted stage 1 (``build/extracted/tda_stage1_merged.spice``) and prints the tables
+below. The model bench runs the same deck at each corner for the model's τ and T_off (doc/model.rst).
 
 The figures are defined as follows:
 
@@ -89,11 +91,10 @@ The figures are defined as follows:
 - The fall margin runs from the decision to the fall of the stage's own inputs, the input pulse for
   stage 1 and the hold release for stage 2.
 - The recovery is the largest share by which any latch node or delay-line fall node of the stage
-  differs from its VDDV where the next input edge starts (2% of its swing), over the nine
-  conversions. The recovery margin is the time from the last instant at which any of those nodes was
-  more than 0.5% away from VDDV to that start. Stage 2's budget is 0.5% at every corner.
+  differs from its VDDV where the next conversion's earlier input edge starts (2% of its swing),
+  over the nine conversions. Stage 2's budget is 0.5% at every corner.
 
-.. list-table:: Stage 1 (schematic, scripts/characterize.py, tran 5p)
+.. list-table:: Stage 1 (extracted, make characterize, benches/stages.sp)
    :header-rows: 1
 
    * - Figure
@@ -103,49 +104,49 @@ The figures are defined as follows:
      - ff_cold
      - ff_hot
    * - T_off1 (ps)
-     - 70.1
-     - 81.5
-     - 110.0
-     - 45.0
-     - 62.6
+     - 74.9
+     - 84.6
+     - 118.2
+     - 49.4
+     - 68.1
    * - τ1 (ps)
-     - 206.7
-     - 259.9
-     - 312.6
-     - 139.3
-     - 185.3
+     - 234.2
+     - 306.9
+     - 341.8
+     - 160.5
+     - 202.4
    * - 2τ1/T_off1 against tt
-     - reference (5.90)
-     - +8.2%
-     - −3.6%
-     - +4.9%
-     - +0.4%
+     - reference (6.26)
+     - +15.9%
+     - −7.6%
+     - +3.8%
+     - −5.0%
    * - G1 (best fit)
-     - 4.98
-     - 5.28
-     - 4.73
-     - 5.40
-     - 5.02
+     - 5.21
+     - 6.09
+     - 4.74
+     - 5.53
+     - 4.88
    * - Decision after the input edge, ±20 ps (ns)
-     - 0.97
-     - 1.19
-     - 1.42
-     - 0.69
-     - 0.92
+     - 1.15
+     - 1.47
+     - 1.67
+     - 0.81
+     - 1.07
    * - Margin to the input fall (ns)
-     - 1.53
-     - 1.31
-     - 1.08
-     - 1.81
-     - 1.58
-   * - Recovery at the next edge, margin
-     - 0.12%, 0.76 ns
-     - 0.12%, 0.44 ns
-     - 0.12%, 0.58 ns
-     - 0.12%, 0.90 ns
-     - 0.12%, 0.90 ns
+     - 1.35
+     - 1.03
+     - 0.83
+     - 1.69
+     - 1.43
+   * - Recovery at the next edge
+     - 0.14%
+     - 0.13%
+     - 0.14%
+     - 0.13%
+     - 0.13%
 
-.. list-table:: Stage 2 behind stage 1 (schematic, scripts/characterize.py, tran 5p)
+.. list-table:: Stage 2 behind stage 1 (extracted stage 1, make characterize, benches/stages.sp)
    :header-rows: 1
 
    * - Figure
@@ -159,55 +160,55 @@ The figures are defined as follows:
      - 452.9
      - 563.4
      - 230.6
-     - 324.2
+     - 324.3
    * - τ2 (ps)
-     - 719.1
-     - 785.6
-     - 1261
-     - 440.5
-     - 689.4
+     - 720.0
+     - 790.0
+     - 1263
+     - 441.1
+     - 689.6
    * - 2τ2/T_off2 against tt
      - reference (4.05)
-     - −14.2%
+     - −13.9%
      - +10.7%
-     - −5.6%
-     - +5.1%
+     - −5.5%
+     - +5.0%
    * - G2 (best fit)
-     - 3.12
-     - 2.54
-     - 3.51
-     - 3.03
+     - 3.15
+     - 2.58
+     - 3.56
+     - 3.05
      - 3.35
-   * - Stage 1's full-scale output over T_off2
-     - 0.28
-     - 0.23
-     - 0.17
-     - 0.47
-     - 0.31
    * - Decision after the hold edge, ±20 ps (ns)
-     - 1.69
-     - 1.96
-     - 2.69
-     - 1.18
+     - 1.71
+     - 2.00
+     - 2.70
+     - 1.20
      - 1.63
    * - Hold release after the decision (ns)
-     - 0.87
-     - 0.80
+     - 0.77
+     - 0.65
      - 0.36
-     - 1.43
-     - 0.81
-   * - Recovery at the next edge, margin
-     - 0.002%, 0.95 ns
-     - 0.006%, 0.54 ns
-     - 0.028%, 0.29 ns
-     - 0.002%, 1.04 ns
-     - 0.001%, 1.13 ns
+     - 1.37
+     - 0.73
+   * - Recovery at the next edge
+     - 0.002%
+     - 0.005%
+     - 0.029%
+     - 0.002%
+     - 0.001%
 
 Stage 2's decision is slowest at ss_hot, where the MIM-loaded regeneration is slowest, and the holds
 are then released 0.36 ns after it. At tt and the fast corners the release waits instead for the
-stage-1 pulses to end. At ss_hot every stage-2 latch and fall node is back within 0.03% of VDDV
-0.29 ns before the next stage-2 input edge. The corner tracking of 2τ/T_off stays within the −15% to
-+25% band of both stages, and characterize prints no flag.
+stage-1 pulses to end. At ss_hot every stage-2 latch and fall node is back within 0.03% of VDDV at
+the next stage-2 input edge. The corner tracking of 2τ/T_off stays within the −15% to +25% band of
+both stages, and characterize prints no flag. Stage 1's latch nodes are still 0.14% from VDDV at the
+next edge at every corner. Stage 1 has no recovery budget, and the sweep's linearity covers it.
+
+The block runs before the drawn stage 1 took the schematic stage 1 (T_off1 70.1 ps and τ1 206.7 ps at
+tt) from a deck written by the script itself, and also gave the time from the last instant a node
+was 0.5% away from VDDV to the next edge. That figure needs the waveform and is no longer taken; the
+sweep bench prints it for stage 2 on the whole circuit.
 
 The sweep bench prints the same stage-2 recovery on the whole circuit, with the falling skews and
 the shuffled input order of the sweep, as ``stage2_margin_ns`` and ``stage2_recovery_pct``.
@@ -217,9 +218,12 @@ Header
 
 ``scripts/gate_bench.py`` (``make gate``) runs the header of each stage as a block at the five
 corners, with estimated stage loads (0.45 mA and 0.7 mA average, 2.25 mA and 3.5 mA pulses, 3 pF and
-8 pF of own capacitance). Every budget is met:
+8 pF of own capacitance). It runs three plain decks, ``benches/gate_transient.sp``,
+``gate_capacitance.sp`` and ``gate_leakage.sp``, whose ``.meas`` lines take every edge, peak and mean
+of the transient. The script fits the capacitance over its AC band and reads the leakage once the
+VDDV ramp has settled. Every budget is met:
 
-.. list-table:: Header (schematic, scripts/gate_bench.py)
+.. list-table:: Header (schematic, make gate)
    :header-rows: 1
 
    * - Budget
@@ -478,12 +482,17 @@ the largest change of each row, against what it may move, with the corner where 
    tda_stage1  offset samples       30      sample 17 (ps)         1.7525    1.7719  +0.019     0.1
    tda_stage1  systematic_offset     5      tt (ps)                0.1473    0.1493  +0.002     0.085
 
+The model bench came after these runs. At each corner it runs the block deck (47 s to 60 s) and the
+sweep deck (131 s to 176 s), about 1,060 core-seconds over the five corners (``signoff sim`` at each
+corner alone, the machine partly loaded), and its planted fault stage2_delay_mim runs the sweep at tt
+once more. The CI run of the model's commit gives the whole table with ``make bench-cost``.
+
 What was and was not run
 ------------------------
 
-The block tables, the header bench, the offset sensitivity study and the crossings above are
-schematic runs at tran 5p, of the stages as they stood before stage 1 was drawn, and were not
-repeated since. The layout report is of the drawn stage as committed; the G1 figures of the channel
+The block tables are of the extracted stage 1 (``make characterize``). The header bench, the offset
+sensitivity study and the crossings above are schematic runs at tran 5p, of the stages as they stood
+before stage 1 was drawn, and were not repeated since. The layout report is of the drawn stage as committed; the G1 figures of the channel
 order are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off
 run with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench
 at tt (30 samples), on the stage-1 offset bench at tt (30 samples, signoff/tda_stage1.toml) and on

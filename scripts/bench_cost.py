@@ -8,6 +8,7 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 MERGE_WINDOW = 1e-9
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -15,6 +16,7 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.MULTILIN
 POINTS = re.compile(r"^Transient timepoints = (\S+)\s*$", re.MULTILINE)
 TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 SOURCE = re.compile(r"^v(?:inp|inn|srcp|srcn)\s+\S+\s+0\s+pwl\(([^)]*)\)", re.MULTILINE | re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class CostError(Exception):
@@ -81,13 +83,24 @@ def logged(pattern, log, text, label, request, kind):
         raise CostError(f"{log}: unparsed {label.lower()} {found[0]!r}") from None
 
 
+def with_stimulus(deck, text):
+    """Deck text with the text of every stimulus file of benches/ that it includes."""
+    parts = [text]
+    for name in INCLUDE.findall(text):
+        for place in (pathlib.Path(name), deck.parent / name, BENCHES / name):
+            if place.is_file() and (BENCHES / "stimulus") in place.resolve().parents:
+                parts.append(place.read_text(errors="replace"))
+                break
+    return "\n".join(parts)
+
+
 def read_run(deck, log):
     """Cost of one ngspice run from its deck and its log, which ends with ngspice's rusage lines."""
     if not deck.is_file():
         raise CostError(f"{deck}: no such deck")
     if not log.is_file():
         raise CostError(f"{log}: no such log")
-    deck_text = deck.read_text(errors="replace")
+    deck_text = with_stimulus(deck, deck.read_text(errors="replace"))
     log_text = log.read_text(errors="replace")
     seconds = logged(ELAPSED, log, log_text, "Total elapsed time", "totalcputime", float)
     tran = TRAN.findall(deck_text)
@@ -101,13 +114,24 @@ def read_run(deck, log):
 
 
 def folder_runs(folder):
-    """Every ngspice run of a run folder: a deck's run.sp, or each deck that a command bench wrote."""
+    """Every ngspice run of a run folder: a deck's run.sp, or each run of a command bench in it or below it.
+
+    A command bench's run has its deck beside its log, or runs a plain deck of benches/ of the
+    log's name in a folder of its own.
+    """
     if (folder / "run.sp").is_file():
         return [read_run(folder / "run.sp", folder / "run.log")]
-    decks = sorted(path for path in folder.glob("*.sp") if path.name != "cells.spice")
-    if not decks:
+    pairs = {deck.with_suffix(""): deck for deck in folder.rglob("*.sp")}
+    for log in folder.rglob("*.log"):
+        if log.name == "command.log" or log.with_suffix("") in pairs:
+            continue
+        plain = BENCHES / f"{log.stem}.sp"
+        if not plain.is_file():
+            raise CostError(f"{log}: no deck beside it and no benches/{plain.name}")
+        pairs[log.with_suffix("")] = plain
+    if not pairs:
         raise CostError(f"{folder}: no ngspice deck")
-    return [read_run(deck, deck.with_suffix(".log")) for deck in decks]
+    return [read_run(deck, stem.with_suffix(".log")) for stem, deck in sorted(pairs.items())]
 
 
 # Table

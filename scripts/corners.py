@@ -77,5 +77,5 @@ def run(deck_text, folder, name="run"):
     """Run one deck in batch mode in its own folder and return its log."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(waveform.SPICEINIT)
     return waveform.simulate(folder, name, deck_text, RuntimeError)

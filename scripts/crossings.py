@@ -11,13 +11,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import corners  # noqa: E402
+import waveform  # noqa: E402
 
 ROOT = corners.ROOT
 CELLS = (pathlib.Path(corners.PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
          / "spice" / "sky130_fd_sc_hd.spice")
 SWEEP_DECK = ROOT / "benches" / "sweep.sp"
 STAGES = (ROOT / "ip" / "tda_stage1.sp", ROOT / "ip" / "tda_stage2.sp")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+SPICEINIT = waveform.SPICEINIT
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 

@@ -21,8 +21,14 @@ GATE = ROOT / "ip" / "tda_gate.sp"
 STAGE_FILES = {1: ROOT / "ip" / "tda_stage1.sp", 2: ROOT / "ip" / "tda_stage2.sp"}
 CELLS = (pathlib.Path(corners.PDK_ROOT) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
          / "spice" / "sky130_fd_sc_hd.spice")
+DECKS = {name: ROOT / "benches" / f"gate_{name}.sp" for name in ("capacitance", "transient", "leakage")}
+PARAMS = "gate_params.spice"
 CORNERS = tuple(name for name in corners.corners() if name not in corners.CROSSINGS)
 SIZES = ("header_fingers", "ramp_width", "kick_width", "miller_side", "decap_fingers")
+
+# Everything below that a deck also needs reaches it through gate_params.spice, as
+# .param NAME1 and NAME2 for a stage's value and .param NAME for a shared one; the
+# timeline of the transient, its levels and the leakage run's length are the decks' own.
 
 # Stage loads, which exist in this bench only. They are estimates for the resized
 # stages (2.1 mW at tt for both), and each pulse is five times its stage's average.
@@ -31,42 +37,32 @@ LOADS = {
     2: {"own_cap": 8e-12, "average": 0.7e-3, "pulse": 3.5e-3},
 }
 
-# Timeline of the transient (s)
-SLEEP_FALL = 2e-9
-CLAMP_RISE = 12e-9
-LOAD_ON = 12e-9
-DROP_WINDOW = (20e-9, 24e-9)
-PULSE_FIRST = 24e-9
-PULSE_WIDTH = 0.5e-9
-PULSE_PERIOD = 4e-9
-PULSE_COUNT = 6
-CLAMP_FALL = 48e-9
-LOAD_OFF = 50e-9
-SLEEP_RISE = 52e-9
-STOP = 64e-9
-EDGE = 50e-12
-SOURCE_OHMS = 200
-START_BLEED_OHMS = 1e6
-CHARGED_FRACTION = 0.98
-GATE_OFF_VOLTS = 0.01
-
-# Leakage run. Each VDDV is bled to VSS so that it decays to a few mV and the
-# header sees the whole supply, which is the worst case for its leakage.
+# Leakage run: the bleed that takes each VDDV down, and the settling that the read waits for
 BLEED_OHMS = 100e3
-LEAKAGE_STOP = 60e-6
 LEAKAGE_TEMP = 125
 SETTLED_FRACTION = 0.01
 
-# Capacitance run. The header gate follows VDDV through the Miller capacitor
-# above about 10 MHz, so the band is kept well below that, and the figure is the
-# one at its low end. VDDV is held 0.1 mV below VDD. At exactly VDD the header
-# model's capacitance jumps by up to 25% from one finger count to the next, and
-# a larger offset lets the header's transconductance, acting on the gate's
-# small response, read as extra capacitance (1.5 pF at 5 mV).
+# Capacitance run: the band (Hz) and its points, and how far the figure may move over it.
+# benches/gate_capacitance.sp says why the band is where it is.
 CAP_BAND = (1e6, 2e6)
-CAP_BELOW_VDD = 1e-4
 CAP_POINTS = 3
 CAP_AGREEMENT = 0.05
+
+SPICEINIT = waveform.SPICEINIT
+
+# Transient figures of each stage: (figure, measure of benches/gate_transient.sp without
+# the stage number, scale). The droop is sag_peak less sag_start, and charge_short,
+# how far VDDV is below its charged level when the loads start, must not be positive.
+STAGE_FIGURES = (
+    ("charge_ns", "charge", 1e9),
+    ("inrush_mA", "inrush", 1e3),
+    ("drop_mV", "drop", 1e3),
+    ("clamp_rise_ps", "clamp_rise", 1e12),
+    ("clamp_fall_ps", "clamp_fall", 1e12),
+    ("off_ns", "off", 1e9),
+    ("overshoot_mV", "overshoot", 1e3),
+)
+STAGE_CHECKS = ("charge_short", "sag_start", "sag_peak")
 
 # Budgets: (figure, limit, sense, unit, where). Every budget is judged at every
 # corner of its scope, and the worst corner is the one that binds it.
@@ -85,10 +81,6 @@ WORDS = {"max": "at most", "min": "at least", "below": "below"}
 
 class BenchError(RuntimeError):
     pass
-
-
-def vdd_of(corner):
-    return corners.corners()[corner]["vdd"]
 
 
 def in_scope(where, corner):
@@ -168,97 +160,56 @@ def size_text(sizes):
     return " ".join(f"{name}={sizes[name]:g}" for name in SIZES)
 
 
-# Decks
+# Run folders
 
-def common(corner):
-    return (f"* tda_gate bench at {corner}\n{corners.header(corner)}"
-            f".include {GATE}\n.include {CELLS}\n"
-            "vdd vdd 0 {vdd}\n")
-
-
-def supply(stage):
-    """A zero-volt source that reads one stage's supply current."""
-    return f"vsupply{stage} vdd vdd{stage} 0\n"
-
-
-def clamp_load(stage):
-    """Four clamp NAND2 inputs and 7 fF of wiring on CLAMPD_N."""
-    lines = [f"xload{stage}_{k} clampd{stage} 0 0 0 vddv{stage} vddv{stage} nand{stage}_{k} "
-             "sky130_fd_sc_hd__nand2_1" for k in range(4)]
-    lines.append(f"cwire{stage} clampd{stage} 0 7f")
+def params_text(sizes):
+    """gate_params.spice: each stage's header sizes and load, the leakage bleed and the AC band."""
+    lines = ["* tda_gate bench parameters, written by scripts/gate_bench.py"]
+    for stage in LOADS:
+        lines.append(".param " + " ".join(f"{name}{stage}={sizes[stage][name]!r}" for name in SIZES))
+        lines.append(".param " + " ".join(f"{name}{stage}={value!r}" for name, value in LOADS[stage].items()))
+    lines.append(f".param bleed_ohms={BLEED_OHMS!r}")
+    lines.append(f".param cap_low={CAP_BAND[0]!r} cap_high={CAP_BAND[1]!r} cap_points={CAP_POINTS:d}")
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(corner, sizes):
-    vdd = vdd_of(corner)
-    text = common(corner)
-    text += (f"vsleep sleep_src 0 pwl(0 {vdd} {SLEEP_FALL} {vdd} {SLEEP_FALL + EDGE} 0 "
-             f"{SLEEP_RISE} 0 {SLEEP_RISE + EDGE} {vdd})\n"
-             f"rsleep sleep_src sleep {SOURCE_OHMS}\n")
-    names = ["sleep"]
-    for stage, load in LOADS.items():
-        top = PULSE_WIDTH - EDGE
-        text += supply(stage)
-        text += (f"vclamp{stage} clamp_src{stage} 0 pwl(0 0 {CLAMP_RISE} 0 {CLAMP_RISE + EDGE} {vdd} "
-                 f"{CLAMP_FALL} {vdd} {CLAMP_FALL + EDGE} 0)\n"
-                 f"rclamp{stage} clamp_src{stage} clamp{stage} {SOURCE_OHMS}\n"
-                 f"x{stage} vdd{stage} 0 sleep clamp{stage} vddv{stage} clampd{stage} tda_gate "
-                 f"{size_text(sizes[stage])}\n"
-                 f"cown{stage} vddv{stage} 0 {load['own_cap']}\n"
-                 f"rbleed{stage} vddv{stage} 0 {START_BLEED_OHMS}\n"
-                 f"iaverage{stage} vddv{stage} 0 pwl(0 0 {LOAD_ON} 0 {LOAD_ON + 1e-9} {load['average']} "
-                 f"{LOAD_OFF} {load['average']} {LOAD_OFF + 1e-9} 0)\n"
-                 f"ipulse{stage} vddv{stage} 0 pulse(0 {load['pulse']} {PULSE_FIRST} {EDGE} {EDGE} "
-                 f"{top} {PULSE_PERIOD} {PULSE_COUNT})\n")
-        text += clamp_load(stage)
-        names += [f"vddv{stage}", f"clamp{stage}", f"clampd{stage}", f"x{stage}.gate", f"i(vsupply{stage})"]
-    names.append("i(vdd)")
-    saved = " ".join(re.sub(r"i\((\w+)\)", r"\1#branch", name) for name in names)
-    text += (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-             f"save {saved}\n"
-             f"tran 2p {STOP} 0 5p\n"
-             f"wrdata transient.txt {' '.join(names)}\n.endc\n.end\n")
-    return text
+def prepare(folder, corner, sizes):
+    """Write the files that the decks include, and the .spiceinit, into a corner's run folder."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "header.spice").write_text(f"* tda_gate bench at {corner}\n{corners.header(corner)}")
+    (folder / "cells.spice").write_text(f".include {GATE}\n.include {CELLS}\n")
+    (folder / PARAMS).write_text(params_text(sizes))
 
 
-def leakage_deck(corner, sizes):
-    vdd = vdd_of(corner)
-    text = common(corner)
-    text += f"vsleep sleep 0 {vdd}\n"
-    for stage, load in LOADS.items():
-        text += (f"x{stage} vdd 0 sleep 0 vddv{stage} clampd{stage} tda_gate {size_text(sizes[stage])}\n"
-                 f"cown{stage} vddv{stage} 0 {load['own_cap']}\n"
-                 f"rbleed{stage} vddv{stage} 0 {BLEED_OHMS}\n")
-        text += clamp_load(stage)
-    text += (f".ic v(vddv1)={vdd} v(vddv2)={vdd}\n"
-             ".options vntol=1e-9 abstol=1e-15\n"
-             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-             "save vddv1 vddv2 vdd#branch\n"
-             f"tran 1n {LEAKAGE_STOP} 0 50n\n"
-             "wrdata leakage.txt vddv1 vddv2 i(vdd)\n.endc\n.end\n")
-    return text
+def run_bench(folder, name):
+    print(f"running {name} in {folder}", flush=True)
+    waveform.run_deck(folder, name, DECKS[name], BenchError)
 
 
-def capacitance_deck(corner, sizes):
-    """Small-signal VDDV capacitance of the block, awake, with VDDV held just below VDD."""
-    text = common(corner)
-    text += "vsleep sleep 0 0\n"
-    for stage in LOADS:
-        text += (f"vforce{stage} vddv{stage} 0 dc {{vdd-{CAP_BELOW_VDD}}} ac 1\n"
-                 f"x{stage} vdd 0 sleep vdd vddv{stage} clampd{stage} tda_gate {size_text(sizes[stage])}\n")
-    low, high = CAP_BAND
-    text += (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-             f"ac lin {CAP_POINTS} {low} {high}\n"
-             "let c1 = -imag(i(vforce1)) / (2 * pi * frequency)\n"
-             "let c2 = -imag(i(vforce2)) / (2 * pi * frequency)\n"
-             "wrdata capacitance.txt real(c1) real(c2)\n.endc\n.end\n")
-    return text
+def benches(corner):
+    found = ["capacitance", "transient"]
+    if in_scope("hot", corner):
+        found.append("leakage")
+    return found
 
 
 # Measurements
 
 def read_table(path, columns, scale="time"):
     return waveform.read(path, BenchError, scale=scale, columns=columns)
+
+
+def read_log(path, names):
+    """The .meas values that an ngspice log gives for names."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such log")
+    try:
+        return waveform.read_measures(path.read_text(), names, BenchError)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 def series(time, *signals):
@@ -271,47 +222,6 @@ def series(time, *signals):
     return (time, *arrays)
 
 
-def crossing(time, signal, level, rising, start=0.0, stop=math.inf):
-    """First crossing of level in the given direction inside [start, stop]."""
-    time, signal = series(time, signal)
-    below = signal < level
-    for k in range(1, time.size):
-        if time[k] < start or time[k - 1] > stop:
-            continue
-        if (rising and below[k - 1] and not below[k]) or (not rising and not below[k - 1] and below[k]):
-            fraction = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
-            moment = time[k - 1] + fraction * (time[k] - time[k - 1])
-            if start <= moment <= stop:
-                return moment
-    direction = "rising" if rising else "falling"
-    raise ValueError(f"no {direction} crossing of {level:g} in [{start:g}, {stop:g}]")
-
-
-def settle_time(time, signal, level, start, stop):
-    """Time from start until signal rises through level for the last time before stop."""
-    time, signal = series(time, signal)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise ValueError("settle window holds fewer than two points")
-    window_time, window = time[inside], signal[inside]
-    if window[-1] < level:
-        raise ValueError(f"signal ends at {window[-1]:g}, below {level:g}")
-    low = np.nonzero(window < level)[0]
-    if low.size == 0:
-        raise ValueError(f"signal is above {level:g} from the start of the window")
-    last = low[-1]
-    return crossing(window_time[last:], window[last:], level, True) - start
-
-
-def peak(time, signal, start, stop):
-    """Largest value inside [start, stop]."""
-    time, signal = series(time, signal)
-    inside = (time >= start) & (time <= stop)
-    if not inside.any():
-        raise ValueError("peak window holds no points")
-    return float(np.max(signal[inside]))
-
-
 def mean_over(time, signal, start, stop):
     """Time-weighted mean inside [start, stop]."""
     time, signal = series(time, signal)
@@ -319,17 +229,6 @@ def mean_over(time, signal, start, stop):
     if inside.sum() < 2:
         raise ValueError("mean window holds fewer than two points")
     return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
-def droop(time, signal, pulse_start, window):
-    """Fall of signal below its value at pulse_start within the window after it."""
-    time, signal = series(time, signal)
-    if not time[0] <= pulse_start <= time[-1]:
-        raise ValueError("pulse start lies outside the record")
-    inside = (time >= pulse_start) & (time <= pulse_start + window)
-    if not inside.any():
-        raise ValueError("droop window holds no points")
-    return float(np.interp(pulse_start, time, signal)) - float(np.min(signal[inside]))
 
 
 def settled_current(time, voltage, current, capacitance, fraction):
@@ -369,55 +268,29 @@ def meets(value, limit, sense):
     raise ValueError(f"unknown sense {sense!r}")
 
 
-def attempt(errors, label, function, *args):
-    """Return function(*args), or None with the reason kept in errors."""
-    try:
-        return function(*args)
-    except ValueError as error:
-        errors.append(f"{label}: {error}")
-        return None
-
-
-def transient_columns():
-    names = ["sleep", "i(vdd)"]
+def transient_measures():
+    """Names of the .meas lines of benches/gate_transient.sp that the figures come from."""
+    names = ["inrush"]
     for stage in LOADS:
-        names += [f"vddv{stage}", f"clamp{stage}", f"clampd{stage}", f"x{stage}.gate", f"i(vsupply{stage})"]
+        names += [f"{measure}{stage}" for _, measure, _ in STAGE_FIGURES]
+        names += [f"{measure}{stage}" for measure in STAGE_CHECKS]
     return names
 
 
-def measure_transient(vdd, path, errors):
-    """Figures of one transient record; a figure that cannot be measured is None, with its reason in errors."""
-    data = read_table(path, transient_columns())
-    time = data["time"]
-    sleep_fall = crossing(time, data["sleep"], vdd / 2, False, SLEEP_FALL - 1e-9, SLEEP_RISE)
-    sleep_rise = crossing(time, data["sleep"], vdd / 2, True, SLEEP_RISE - 1e-9)
-    last_pulse = PULSE_FIRST + (PULSE_COUNT - 1) * PULSE_PERIOD
-    result = {"inrush_mA": attempt(errors, "inrush of both", lambda: 1e3 * peak(
-        time, -data["i(vdd)"], sleep_fall, CLAMP_RISE))}
+def measure_transient(log, errors):
+    """Figures of one transient log. The whole log fails on a missing, failed or garbled .meas;
+    a charge that VDDV has lost again when the loads start is None, with its reason in errors."""
+    found = read_log(log, transient_measures())
+    result = {"inrush_mA": 1e3 * found["inrush"]}
     for stage in LOADS:
-        vddv, gate = data[f"vddv{stage}"], data[f"x{stage}.gate"]
-        clamp, driven = data[f"clamp{stage}"], data[f"clampd{stage}"]
-        label = f"stage {stage}"
-
-        def delay(rising, start):
-            moment = crossing(time, clamp, vdd / 2, rising, start)
-            return 1e12 * (crossing(time, driven, vdd / 2, rising, moment) - moment)
-
-        result[stage] = {
-            "charge_ns": attempt(errors, f"{label} charge", lambda: 1e9 * settle_time(
-                time, vddv, CHARGED_FRACTION * vdd, sleep_fall, LOAD_ON)),
-            "inrush_mA": attempt(errors, f"{label} inrush", lambda: 1e3 * peak(
-                time, data[f"i(vsupply{stage})"], sleep_fall, CLAMP_RISE)),
-            "drop_mV": attempt(errors, f"{label} drop", lambda: 1e3 * (vdd - mean_over(time, vddv, *DROP_WINDOW))),
-            "droop_mV": attempt(errors, f"{label} droop", lambda: 1e3 * droop(
-                time, vddv, last_pulse, 3 * PULSE_WIDTH)),
-            "clamp_rise_ps": attempt(errors, f"{label} clamp rise", delay, True, CLAMP_RISE),
-            "clamp_fall_ps": attempt(errors, f"{label} clamp fall", delay, False, CLAMP_FALL),
-            "off_ns": attempt(errors, f"{label} turn-off", lambda: 1e9 * (crossing(
-                time, gate, vdd - GATE_OFF_VOLTS, True, sleep_rise) - sleep_rise)),
-            "overshoot_mV": attempt(errors, f"{label} overshoot", lambda: 1e3 * (peak(
-                time, vddv, sleep_rise, STOP) - vdd)),
-        }
+        item = {figure: scale * found[f"{measure}{stage}"] for figure, measure, scale in STAGE_FIGURES}
+        item["droop_mV"] = 1e3 * (found[f"sag_peak{stage}"] - found[f"sag_start{stage}"])
+        short = found[f"charge_short{stage}"]
+        if short > 0:
+            errors.append(f"stage {stage} charge: VDDV is {1e3 * short:.2f} mV below its charged level "
+                          "when the loads start")
+            item["charge_ns"] = None
+        result[stage] = item
     return result
 
 
@@ -446,6 +319,7 @@ def header_current(time, vddv, capacitance):
 
 
 def measure_leakage(path, capacitance):
+    """Header current of each stage once its VDDV has settled, and the VDD current of both after that."""
     data = read_table(path, ["vddv1", "vddv2", "i(vdd)"])
     time = data["time"]
     result = {}
@@ -514,18 +388,6 @@ def check_budgets(figures, scope=in_scope):
 
 # Runs
 
-def run_deck(text, folder, name):
-    print(f"running {name} in {folder}", flush=True)
-    corners.run(text, folder, name)
-
-
-def decks(corner, sizes):
-    found = [("capacitance", capacitance_deck(corner, sizes)), ("transient", transient_deck(corner, sizes))]
-    if in_scope("hot", corner):
-        found.append(("leakage", leakage_deck(corner, sizes)))
-    return found
-
-
 def print_sizes(sizes):
     print("header sizes, from the xgate lines of the stages and the defaults of tda_gate")
     for stage in LOADS:
@@ -544,10 +406,12 @@ def main(arguments):
     print_sizes(sizes)
 
     # Run the decks, two at a time
+    for corner in arguments.corners:
+        prepare(base / corner, corner, sizes)
     failed = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        jobs = {(corner, name): pool.submit(run_deck, text, base / corner, name)
-                for corner in arguments.corners for name, text in decks(corner, sizes)}
+        jobs = {(corner, name): pool.submit(run_bench, base / corner, name)
+                for corner in arguments.corners for name in benches(corner)}
         for key, job in jobs.items():
             try:
                 job.result()
@@ -561,7 +425,6 @@ def main(arguments):
     figures, problems = {}, []
     for corner in arguments.corners:
         folder = base / corner
-        vdd = vdd_of(corner)
         errors = []
 
         def guarded(name, function, *args):
@@ -575,7 +438,7 @@ def main(arguments):
                 return None
 
         capacitance = guarded("capacitance", measure_capacitance, folder / "capacitance.txt")
-        transient = guarded("transient", measure_transient, vdd, folder / "transient.txt", errors)
+        transient = guarded("transient", measure_transient, folder / "transient.log", errors)
         leakage = None
         if in_scope("hot", corner):
             if capacitance is None:
@@ -627,80 +490,53 @@ def expect_error(function, *args):
     raise AssertionError(f"{function.__name__} accepted a bad input")
 
 
-def synthetic_record(path, vdd=1.8, charge=(5e-9, 7e-9), inrush=(12e-3, 20e-3), drop=(4e-3, 6e-3),
-                     droop_depth=(15e-3, 11e-3), clamp_delay=((150e-12, 120e-12), (90e-12, 200e-12)),
-                     off=(3e-9, 5e-9)):
-    """Write a transient record whose figures are known."""
-    time = np.arange(0, STOP + 1e-12, 5e-12)
+def measure_line(name, value):
+    """One result line as ngspice 45 prints it, with the tail that each kind of .meas adds."""
+    line = f"{name:<20s}=  {value:.6e}"
+    if re.match(r"(charge|clamp_rise|clamp_fall|off)\d", name):
+        return line + f" targ=  {value + 5e-9:.6e} trig=  5.000000e-09"
+    if re.match(r"(inrush|sag_peak|overshoot)\d*$", name):
+        return line + " at=  2.000000e-08"
+    if name.startswith("drop"):
+        return line + " from=  2.000000e-08 to=  2.400000e-08"
+    return line
 
-    def step(at, rising):
-        edge = np.clip((time - at) / EDGE + 0.5, 0, 1)
-        return vdd * (edge if rising else 1 - edge)
 
-    columns = {"time": time, "sleep": step(SLEEP_FALL + EDGE / 2, False) + step(SLEEP_RISE + EDGE / 2, True)}
-    sleep_fall = SLEEP_FALL + EDGE / 2
-    last_pulse = PULSE_FIRST + (PULSE_COUNT - 1) * PULSE_PERIOD
-    total = np.zeros_like(time)
-    for k, stage in enumerate(LOADS):
-        # VDDV: linear charge that reaches 98% at the given time, then the DC drop, then one dip
-        slope = CHARGED_FRACTION * vdd / charge[k]
-        vddv = np.clip(slope * (time - sleep_fall), 0, vdd - drop[k])
-        dip = droop_depth[k] * np.exp(-((time - last_pulse - 0.3e-9) / 0.1e-9) ** 2)
-        columns[f"vddv{stage}"] = vddv - dip
-        clamp = np.where(time < CLAMP_FALL, step(CLAMP_RISE + EDGE / 2, True), step(CLAMP_FALL + EDGE / 2, False))
-        columns[f"clamp{stage}"] = clamp
-        rise, fall = clamp_delay[k]
-        columns[f"clampd{stage}"] = np.where(time < CLAMP_FALL, step(CLAMP_RISE + EDGE / 2 + rise, True),
-                                             step(CLAMP_FALL + EDGE / 2 + fall, False))
-        # Header gate: back at VDD less 10 mV at the given time after SLEEP rises
-        gate = np.clip((time - SLEEP_RISE - EDGE / 2) / off[k], 0, 1) * vdd
-        columns[f"x{stage}.gate"] = np.where(time < SLEEP_RISE, 0.0, gate)
-        # Supply current: a triangle during the charge
-        current = inrush[k] * np.clip(1 - np.abs(time - sleep_fall - 1e-9 * (k + 1)) / 0.5e-9, 0, None)
-        columns[f"i(vsupply{stage})"] = current
-        total += current
-    columns["i(vdd)"] = -total
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, rows, fmt="%.9e")
-    expected_off = [o * (1 - GATE_OFF_VOLTS / vdd) for o in off]
-    return {"charge": charge, "inrush": inrush, "drop": drop, "droop": droop_depth,
-            "clamp": clamp_delay, "off": expected_off}
+def measure_log(values, extra=()):
+    """An ngspice log whose .meas results are values; a par() measure is printed twice."""
+    lines = ["Note: Compatibility modes selected: hs a", "No. of Data Rows : 12914",
+             "  Measurements for Transient Analysis", *extra]
+    for name, value in values.items():
+        lines.append(measure_line(name, value))
+        if name.startswith(("inrush", "charge_short", "drop", "sag", "overshoot")) and name != "inrush1":
+            lines.append(measure_line(name, value))
+    return "\n".join(lines) + "\n"
+
+
+def known_transient():
+    """Measures of a transient log and the figures that they give."""
+    values = {"inrush": 21.5e-3}
+    figures = {}
+    for stage, offset in ((1, 0.0), (2, 1.0)):
+        values.update({f"charge{stage}": (4.25 + offset) * 1e-9, f"charge_short{stage}": -0.03,
+                       f"inrush{stage}": (9.5 + offset) * 1e-3, f"drop{stage}": (2.5 + offset) * 1e-3,
+                       f"sag_start{stage}": 7.5e-3, f"sag_peak{stage}": (20 + offset) * 1e-3,
+                       f"clamp_rise{stage}": (110 + offset) * 1e-12, f"clamp_fall{stage}": (95 + offset) * 1e-12,
+                       f"off{stage}": (3.5 + offset) * 1e-9, f"overshoot{stage}": (140 + offset) * 1e-3})
+        figures[stage] = {"charge_ns": 4.25 + offset, "inrush_mA": 9.5 + offset, "drop_mV": 2.5 + offset,
+                          "droop_mV": 12.5 + offset, "clamp_rise_ps": 110 + offset, "clamp_fall_ps": 95 + offset,
+                          "off_ns": 3.5 + offset, "overshoot_mV": 140 + offset}
+    return values, figures
 
 
 def selftest():
-    print("checking crossing", flush=True)
-    time = np.linspace(0, 4e-9, 401)
-    ramp = np.clip((time - 1e-9) / 1e-9, 0, 1)
-    assert abs(crossing(time, ramp, 0.5, True) - 1.5e-9) < 1e-13
-    assert abs(crossing(time, 1 - ramp, 0.25, False) - 1.75e-9) < 1e-13
-    expect_error(crossing, time, ramp, 0.5, False)
-    expect_error(crossing, time, ramp[:-1], 0.5, True)
-    expect_error(crossing, time, np.where(time > 2e-9, np.nan, ramp), 0.5, True)
-
-    print("checking settle_time (charge time)", flush=True)
-    time = np.linspace(0, 20e-9, 20001)
-    for tau in (1e-9, 2e-9):
-        rise = 1 - np.exp(-time / tau)
-        assert abs(settle_time(time, rise, 0.98, 0, 20e-9) / (tau * math.log(50)) - 1) < 1e-3
-    dip = 1 - np.exp(-time / 1e-9) - 0.05 * ((time > 6e-9) & (time < 7e-9))
-    assert abs(settle_time(time, dip, 0.98, 0, 20e-9) - 7e-9) < 2e-12
-    expect_error(settle_time, time, 0.9 * (1 - np.exp(-time / 1e-9)), 0.98, 0, 20e-9)
-    expect_error(settle_time, time, np.ones_like(time), 0.98, 0, 20e-9)
-
-    print("checking peak (inrush), mean_over (drop) and droop", flush=True)
+    print("checking mean_over", flush=True)
     time = np.linspace(0, 10e-9, 1001)
-    wave = np.where((time > 4e-9) & (time < 5e-9), 2.0, 1.0)
-    assert peak(time, wave, 0, 10e-9) == 2.0 and peak(time, wave, 6e-9, 10e-9) == 1.0
     assert abs(mean_over(time, np.full_like(time, 3.0), 1e-9, 9e-9) - 3.0) < 1e-12
     assert abs(mean_over(time, time / 1e-9, 0, 10e-9) - 5.0) < 1e-9
-    sag = 1.8 - 0.02 * np.exp(-((time - 5e-9) / 0.3e-9) ** 2)
-    assert abs(droop(time, sag, 4e-9, 3e-9) - 0.02) < 1e-6
-    assert droop(time, 3.6 - sag, 4e-9, 3e-9) < 1e-6
-    expect_error(droop, time, sag, 12e-9, 1e-9)
-    expect_error(peak, time, wave, 11e-9, 12e-9)
+    assert abs(mean_over(time, time / 1e-9, 2e-9, 4e-9) - 3.0) < 1e-9
+    expect_error(mean_over, time, time, 11e-9, 12e-9)
+    expect_error(mean_over, time, np.where(time > 2e-9, np.nan, time), 0, 10e-9)
 
     print("checking settled_current (leakage settling)", flush=True)
     time = np.linspace(0, 20e-6, 20001)
@@ -713,39 +549,40 @@ def selftest():
     expect_error(settled_current, time, np.exp(-time / 10e-6), np.full_like(time, 10e-9), 1e-12, 0.01)
     expect_error(settled_current, time, time, time[:-1], 1e-12, 0.01)
 
-    print("checking a synthetic transient record", flush=True)
+    print("checking measure_transient on a log of known measures", flush=True)
     with tempfile.TemporaryDirectory() as folder:
-        path = pathlib.Path(folder) / "transient.txt"
-        known = synthetic_record(path)
+        path = pathlib.Path(folder) / "transient.log"
+        values, figures = known_transient()
+        path.write_text(measure_log(values))
         errors = []
-        found = measure_transient(1.8, path, errors)
+        found = measure_transient(path, errors)
         assert errors == [], errors
-        for k, stage in enumerate(LOADS):
-            item = found[stage]
-            assert abs(item["charge_ns"] - 1e9 * known["charge"][k]) < 0.01, item
-            assert abs(item["inrush_mA"] - 1e3 * known["inrush"][k]) < 0.01, item
-            assert abs(item["drop_mV"] - 1e3 * known["drop"][k]) < 0.01, item
-            assert abs(item["droop_mV"] - 1e3 * known["droop"][k]) < 0.05, item
-            assert abs(item["clamp_rise_ps"] - 1e12 * known["clamp"][k][0]) < 1, item
-            assert abs(item["clamp_fall_ps"] - 1e12 * known["clamp"][k][1]) < 1, item
-            assert abs(item["off_ns"] - 1e9 * known["off"][k]) < 0.01, item
-        assert abs(found["inrush_mA"] - 20.0) < 0.01, found["inrush_mA"]
+        assert abs(found["inrush_mA"] - 21.5) < 1e-6, found
+        for stage in LOADS:
+            assert sorted(found[stage]) == sorted(figures[stage]), found[stage]
+            for name, value in figures[stage].items():
+                assert abs(found[stage][name] - value) < 1e-4, (stage, name, found[stage][name], value)
 
-        # A charge that ends after the loads start is no figure, and so a miss
-        synthetic_record(path, charge=(5e-9, 10.5e-9))
+        # VDDV below its charged level when the loads start: that charge is no figure, and so a miss
+        path.write_text(measure_log(dict(values, charge_short2=0.004)))
         errors = []
-        found = measure_transient(1.8, path, errors)
-        assert found[2]["charge_ns"] is None and any("stage 2 charge" in e for e in errors), errors
+        found = measure_transient(path, errors)
+        assert found[2]["charge_ns"] is None and found[1]["charge_ns"] is not None, found
+        assert len(errors) == 1 and "stage 2 charge" in errors[0] and "4.00 mV" in errors[0], errors
         figures = budget_figures({1: 8e-12, 2: 20e-12}, found, None)
-        assert "charge_ns" not in figures
+        assert "charge_ns" not in figures and figures["clamp_ps"] == [110.0, 95.0, 111.0, 96.0], figures
 
-        # A record without one stage's supply current fails
-        lines = path.read_text().splitlines()
-        names = lines[0].split()
-        drop = names.index("i(vsupply2)")
-        path.write_text("\n".join(" ".join(f for i, f in enumerate(line.split()) if i != drop)
-                                  for line in lines) + "\n")
-        expect_error(measure_transient, 1.8, path, [])
+        # A missing, failed or garbled measure fails the whole log
+        missing = dict(values)
+        del missing["off2"]
+        failed = ("Error: measure  off2  trig : out of interval",
+                  " .meas tran off2 trig v(sleep) val= 9.0e-01 rise= 1 failed!")
+        for text in (measure_log(missing), measure_log(missing, failed),
+                     measure_log(values).replace("=  9.500000e-11", "=  9.5OOOOOe-11"),
+                     measure_log(values) + measure_line("drop1", 2.6e-3), ""):
+            path.write_text(text)
+            expect_error(measure_transient, path, [])
+        expect_error(measure_transient, pathlib.Path(folder) / "missing.log", [])
 
     print("checking measure_capacitance", flush=True)
     with tempfile.TemporaryDirectory() as folder:
@@ -766,7 +603,7 @@ def selftest():
     print("checking measure_leakage", flush=True)
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "leakage.txt"
-        time = np.linspace(0, LEAKAGE_STOP, 1201)
+        time = np.linspace(0, 60e-6, 1201)
         start, capacitance, current = 1.8, {1: 6e-12, 2: 15e-12}, {1: 10e-9, 2: 25e-9}
         columns = {"time": time}
         for stage in LOADS:
@@ -787,6 +624,7 @@ def selftest():
                                                                               * BLEED_OHMS))
             assert abs(found[stage]["header_nA"] - 1e9 * current[stage]) < 0.05, found
             assert abs(found[stage]["settled_us"] - 1e6 * expected) < 0.2, (found, expected)
+            assert abs(found[stage]["vddv_mV"] - 1e3 * columns[f"vddv{stage}"][-1]) < 1e-9, found
         assert abs(found["supply_nA"] - 40.0) < 1e-6, found
         columns["vddv2"] = start * np.exp(-time / 100e-6)
         with open(path, "w") as handle:
@@ -828,7 +666,7 @@ def selftest():
     del partial["cold"]["charge_ns"]
     assert any("charge_ns" in miss and "cold: no figure" in miss for miss in check_budgets(partial, hot)[1])
 
-    print("checking the reader and the size parser", flush=True)
+    print("checking the reader, the size parser and the parameters file", flush=True)
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "table.txt"
         path.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
@@ -860,6 +698,10 @@ def selftest():
         stage.write_text("xgate VDD VSS SLEEP CLAMP_N vddv clamp tda_gate kick_width=7\n")
         both = stages(gate, {1: other, 2: stage})
         assert both[1] == defaults and both[2]["kick_width"] == 7 and both[2]["header_fingers"] == 100, both
+        params = params_text(both)
+        assert ".param header_fingers1=100.0 ramp_width1=2.0 kick_width1=5.0 miller_side1=10.0" in params, params
+        assert "kick_width2=7.0 " in params and ".param own_cap2=8e-12 average2=0.0007 pulse2=0.0035\n" in params
+        assert ".param bleed_ohms=100000.0\n" in params and "cap_points=3\n" in params, params
         gate.write_text(".subckt tda_gate VDD VSS SLEEP CLAMP_N VDDV CLAMPD_N header_fingers=100\n.ends\n")
         expect_error(gate_defaults, gate)
         expect_error(gate_defaults, pathlib.Path(folder) / "missing.sp")
@@ -868,7 +710,7 @@ def selftest():
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=str(ROOT / "build" / "gate_bench"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS + tuple(corners.CROSSINGS))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))

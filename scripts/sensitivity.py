@@ -774,7 +774,7 @@ def run_part(design, corner, step_ps, jobs, folder, label, lock):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("run*.dat"):
         old.unlink()
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(waveform.SPICEINIT)
     text, vdd = deck(design, corner, step_ps, jobs)
     (folder / "sensitivity.sp").write_text(text)
     checks = {}

@@ -32,6 +32,9 @@ SWEEP_SKEW = [300, -300, 300, -150, 150, 300, -300, 0, -300, 225, -225, 75, -75,
 OFFSET_ORDER = [0, 4, -4]
 # Sequence: conversions before and after the power cycle
 SEQUENCE_HALF = 16
+# Block run of both stages: a warm-up conversion, the inputs that the stage figures are fitted
+# over, and a tail conversion whose input edge ends the last one's recovery window
+STAGES_ORDER = [0, 20, -20, 5, -15, 15, -5, 10, -10]
 # Wake-up: conversions from the enabling edge, enough for four settled ones of each sign
 # after the first good one at ss_cold
 WAKEUP_COUNT = 14
@@ -101,6 +104,93 @@ def write_file(name, conversions, controls, stop_ns, note):
     print(f"stimulus: wrote {path.relative_to(ROOT)} ({len(conversions)} conversions)", file=sys.stderr)
 
 
+# Probes of the block run. Stage 1 is the drawn one, so its inner nets carry the flat names of
+# its extraction (the first half of each latch stands for both).
+STAGE_PROBES = {
+    "stage1": {"inputs": ("in_p", "in_n"), "held": ("in_p", "in_n"),
+               "latches": (("xs1.xa1_set", "xs1.xa1_reset", "s2p"), ("xs1.xb1_set", "xs1.xb1_reset", "s2n")),
+               "nodes": ("xs1.qa", "xs1.qba", "xs1.qb", "xs1.qbb", "xs1.xa1_fall_s", "xs1.xa1_fall_l",
+                         "xs1.xb1_fall_s", "xs1.xb1_fall_l"),
+               "supply": "xs1.vddv"},
+    "stage2": {"inputs": ("s2p", "s2n"), "held": ("xs2.hp", "xs2.hn"),
+               "latches": (("xs2.sa", "xs2.ra", "out_p"), ("xs2.sb", "xs2.rb", "out_n")),
+               "nodes": ("xs2.qa", "xs2.qba", "xs2.qb", "xs2.qbb", "xs2.xdelay.fall_sp", "xs2.xdelay.fall_lp",
+                         "xs2.xdelay.fall_sn", "xs2.xdelay.fall_ln"),
+               "supply": "xs2.vddv"},
+}
+# Level at which an input edge starts, as a share of VDD, where the recovery is read
+EDGE_START = 0.02
+
+
+def stage_start(conversion):
+    """Return the nominal start in ns of conversion 1, 2, ... of the block run, the time its edges are measured from."""
+    return clock_edge(conversion - 1) + INPUT_DELAY
+
+
+def stage_measures(count):
+    """Return the spread sources, .meas lines and saved nets of the block run, for conversions 1 to count.
+
+    Conversion 1 is the warm-up and conversion count the tail: only their input edges
+    are timed, and the tail's input edges read the recovery of the conversion before it.
+    """
+    sources, lines, saved = [], [], []
+    for stage, probe in STAGE_PROBES.items():
+        edges = list(zip(("p", "n"), probe["inputs"]))
+        held = list(zip(("p", "n"), probe["held"]))
+        latches = list(zip(("a", "b"), probe["latches"]))
+        saved += list(probe["inputs"]) + list(probe["held"]) + [net for latch in probe["latches"] for net in latch]
+        saved += list(probe["nodes"]) + [probe["supply"]]
+        deviations = [f"abs(v({node})/v({probe['supply']})-1)" for node in probe["nodes"]]
+        spread = deviations[0]
+        for term in deviations[1:]:
+            spread = f"max({spread},{term})"
+        sources.append(f"b{stage}_spread {stage}_spread 0 v={spread}")
+        saved.append(f"{stage}_spread")
+        for k in range(1, count + 1):
+            def edge(name, net, sense, level="vdd/2"):
+                return (f".meas tran {stage}_{name}_{k} trig at={stage_start(k):.4f}n "
+                        f"targ v({net}) val={{{level}}} {sense}={k}")
+
+            lines += [edge(f"in_{side}", net, "rise") for side, net in edges]
+            if 1 < k < count:
+                if probe["held"] != probe["inputs"]:
+                    lines += [edge(f"held_{side}", net, "rise") for side, net in held]
+                lines += [edge(f"release_{side}", net, "fall") for side, net in held]
+                for name, (set_net, reset_net, out_net) in latches:
+                    lines += [edge(f"set_{name}", set_net, "rise"), edge(f"reset_{name}", reset_net, "rise"),
+                              edge(f"out_{name}", out_net, "rise")]
+            if k > 2:
+                for side, net in edges:
+                    lines += [edge(f"start_{side}", net, "rise", f"{EDGE_START}*vdd"),
+                              f".meas tran {stage}_recovery_{side}_{k} find v({stage}_spread) "
+                              f"when v({net})={{{EDGE_START}*vdd}} rise={k}"]
+    saved = list(dict.fromkeys(saved))
+    return sources, lines, saved
+
+
+def write_stages():
+    """Write the block run's stimulus and its measures."""
+    conversions = [(index, delta, 0.0) for index, delta in enumerate([0] + STAGES_ORDER + [0])]
+    clamp = [(0, 0), (clock_edge(0) + SEQUENCER_DELAY, 1)]
+    controls = source("sleep", "sleep", level_points([(0, 0)])) + source("clamp", "clamp_n", level_points(clamp))
+    write_file("stages", conversions, controls, stop_time(conversions),
+               f"SLEEP low throughout, CLAMP_N rises at {clamp[1][0]:.1f} ns; a warm-up conversion, "
+               f"input order {STAGES_ORDER} ps and a tail conversion, every {PERIOD:.0f} ns from "
+               f"{clock_edge(0) + INPUT_DELAY:.1f} ns")
+    sources, lines, saved = stage_measures(len(conversions))
+    text = ("* stages measures, generated by scripts/stimulus.py; do not edit\n"
+            f"* every edge at VDD/2 in seconds after its conversion's nominal start, conversions 1 to "
+            f"{len(conversions)}; recovery read where an input "
+            f"edge passes {100 * EDGE_START:g}% of VDD\n"
+            + "* largest share by which a latch or fall node of each stage differs from its VDDV\n"
+            + "".join(f"{line}\n" for line in sources)
+            + "".join(f".save v({net})\n" for net in saved)
+            + "\n".join(lines) + "\n")
+    path = OUT / "stages_meas.inc"
+    path.write_text(text)
+    print(f"stimulus: wrote {path.relative_to(ROOT)} ({len(lines)} measures)", file=sys.stderr)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
 
@@ -125,6 +215,9 @@ def main():
     write_file("stage1_offset", alone, controls, stop_time(alone),
                f"SLEEP low throughout, CLAMP_N rises at {clamp[1][0]:.1f} ns; "
                f"conversions every {PERIOD:.0f} ns from {clock_edge(1) + INPUT_DELAY:.1f} ns, input order {OFFSET_ORDER} ps")
+
+    # Block run of both stages, awake from the operating point
+    write_stages()
 
     # Sequence: random inputs and falling skew, a power cycle halfway
     generator = random.Random(SEED)

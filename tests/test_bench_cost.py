@@ -152,3 +152,32 @@ def test_fault_runs_are_listed_last(tmp_path):
     deck_folder(fault, "sweep", "tt")
     rows = bench_cost.collect(tmp_path)
     assert [row.config for row in rows] == [tmp_path.name, f"{tmp_path.name} fault stage2_latch_load"]
+
+
+def test_plain_deck_runs_in_subfolders(tmp_path):
+    print("a command bench that runs benches/stages.sp and its own sweep deck in folders of their own")
+    folder = tmp_path / "spec" / "model" / "tt"
+    (folder / "block").mkdir(parents=True)
+    (folder / "sweep").mkdir()
+    (folder / "command.log").write_text("model: corner tt\n")
+    shutil.copy(CASES / "cost_deck.log", folder / "block" / "stages.log")
+    (folder / "sweep" / "sweep.sp").write_text(
+        f"TDA transfer sweep\n.include {ROOT / 'benches' / 'stimulus' / 'sweep.inc'}\n.control\ntran 5p 85.5n\n.endc\n")
+    shutil.copy(CASES / "cost_deck.log", folder / "sweep" / "sweep.log")
+    runs = bench_cost.folder_runs(folder)
+    assert len(runs) == 2
+    block, sweep = runs
+
+    # The stage deck's 11 conversions and the sweep's 17 come from the stimulus that they include
+    assert block.conversions == 11 and block.simulated == pytest.approx(49.5e-9)
+    assert sweep.conversions == 17 and sweep.simulated == pytest.approx(85.5e-9)
+    assert block.seconds == sweep.seconds == pytest.approx(41.25)
+
+
+def test_log_without_a_deck_fails(tmp_path):
+    print("a log that no deck belongs to fails")
+    folder = tmp_path / "spec" / "model" / "tt" / "block"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "cost_deck.log", folder / "nokit.log")
+    with pytest.raises(bench_cost.CostError, match="no deck beside it"):
+        bench_cost.folder_runs(folder.parent)

@@ -1,6 +1,7 @@
 # Deck lengths against the stimulus that they include
 
 import pathlib
+import sys
 import re
 
 import pytest
@@ -24,7 +25,7 @@ def deck_stop(name):
     return float(tran[0])
 
 
-@pytest.mark.parametrize("name", ["sweep", "offset", "stage1_offset", "sequence", "wakeup"])
+@pytest.mark.parametrize("name", ["sweep", "offset", "stage1_offset", "sequence", "wakeup", "stages"])
 def test_deck_runs_as_long_as_its_stimulus(name):
     print(f"{name}: tran stop against the stimulus's run length")
     stop, _ = stimulus_note(name)
@@ -40,3 +41,22 @@ def test_power_window_is_the_sweeps():
     for start, stop in found:
         assert (float(start), float(stop)) == pytest.approx(window)
     assert window[1] - window[0] == pytest.approx(17 * 4.0)
+
+
+def test_stage_measures_time_each_edge_from_its_conversion():
+    print("stages: every edge measure starts at its conversion's nominal start")
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import stimulus
+    text = (BENCHES / "stimulus" / "stages_meas.inc").read_text()
+    found = re.findall(r"^\.meas tran (\w+)_(\d+) trig at=([\d.]+)n targ", text, flags=re.MULTILINE)
+    assert len(found) > 200
+    for name, conversion, start in found:
+        assert float(start) == pytest.approx(stimulus.stage_start(int(conversion))), name
+    rises = re.findall(r"^vinp in_p_source 0 pwl\(([^)]*)\)", (BENCHES / "stimulus" / "stages.inc").read_text(),
+                       flags=re.MULTILINE)
+    tokens = rises[0].split()
+    points = list(zip(tokens[0::2], tokens[1::2]))
+    starts = [float(time.rstrip("n")) for (time, level), (_, after) in zip(points, points[1:])
+              if level == "0" and after == "{vdd}"]
+    assert starts == pytest.approx([stimulus.stage_start(k) for k in range(1, len(starts) + 1)])
+    assert len(starts) == 11
