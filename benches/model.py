@@ -73,6 +73,22 @@ def environment():
     return waveform.signoff_environment(ModelBenchError)
 
 
+def transistor_sweep(folder, header, netlist, vdd):
+    """Gain and linearity of the whole circuit over the sweep's 17 inputs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(stages.SPICEINIT)
+    (folder / "header.spice").write_text(header.read_text())
+    (folder / "cells.spice").write_text(f".include {netlist}\n.include {stages.CELLS}\n")
+    (folder / "top.spice").write_text(top_cell())
+    progress(f"running the transistor sweep in {folder}")
+    waveform.simulate(folder, "sweep", sweep_deck(), ModelBenchError)
+    try:
+        data = transfer.read_wrdata(folder / "sweep.dat")
+        return transfer.measure_sweep(data, vdd)
+    except transfer.MeasureError as error:
+        raise ModelBenchError(f"transistor sweep: {error}") from None
+
+
 def run():
     folder, vdd, header, netlist = environment()
     folder.mkdir(parents=True, exist_ok=True)

@@ -70,3 +70,33 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "README.md"))
     with pytest.raises(model.ModelBenchError, match="is not a number"):
         model.environment()
+
+
+def test_bench_prints_the_gain_error_of_a_known_pair(tmp_path, monkeypatch):
+    print("the whole command on a synthetic block run and a synthetic sweep of known gain")
+    sys.path.insert(0, str(ROOT / "tests"))
+    import test_stages
+
+    # Stand in for both simulations
+    monkeypatch.setattr(model.stages, "run", lambda folder, header, netlists: test_stages.synthesize())
+    monkeypatch.setattr(model.waveform, "simulate", lambda folder, name, text, error: "")
+    monkeypatch.setattr(model.transfer, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(model.transfer, "measure_sweep", lambda data, vdd: {"gain": 16.0, "linearity_pct": 2.0})
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    figures = model.run()
+
+    # The model's gain from the synthetic stages' tau and T_off, by the closed form
+    sys.path.insert(0, str(ROOT / "model"))
+    import tda
+    (tau1, t_off1), (tau2, t_off2) = (test_stages.STAGE_FIGURES[name] for name in ("stage1", "stage2"))
+    stages = [tda.Stage(tau1 / 1e-12, t_off1 / 1e-12), tda.Stage(tau2 / 1e-12, t_off2 / 1e-12)]
+    expected = tda.transfer(stages).gain
+    assert figures["model_gain"] == pytest.approx(expected, rel=1e-4)
+    assert figures["gain_error_pct"] == pytest.approx(100 * abs(expected / 16.0 - 1), rel=1e-3)
+    assert figures["tau1_ps"] == pytest.approx(230, rel=1e-4) and figures["t_off2_ps"] == pytest.approx(355, rel=1e-4)
+    assert (tmp_path / "run" / "blocks.txt").is_file()
