@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv layout extracted layout-report layout-picture tables logic stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot bench-cost clean
+.PHONY: all venv layout extracted layout-report layout-picture tables logic logic-bench flow stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot datasheet bench-cost clean
 
 all: logic
 
@@ -34,6 +34,13 @@ build/logic/tda_seq.v: rtl/tda_seq.sv scripts/synth_seq.tcl
 	yosys -q -c scripts/synth_seq.tcl
 build/logic/tda_seq.sp: build/logic/tda_seq.v scripts/seq_spice.py
 	python3 scripts/seq_spice.py $< $@
+
+# Sequencer: self-checking bench and reset test in Icarus, and the stock OpenROAD flow with its slack
+logic-bench:
+	python3 benches/logic.py
+
+flow:
+	python3 flow/run.py
 
 # Bench stimulus (committed, regenerate after a change of scripts/stimulus.py)
 stimulus:
@@ -84,6 +91,11 @@ results: venv
 
 plot: venv
 	$(PYTHON) scripts/plot_transfer.py
+
+# Datasheet tables and plots from the last sign-off run: make datasheet RUN="CI run of commit ..."
+datasheet: venv
+	@test -n "$(RUN)" || { echo "RUN must name the sign-off run, for the tables and plots"; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
 
 # Cost of every bench run of the last sign-off run
 bench-cost: venv

@@ -81,7 +81,8 @@ R13 to R23 from the review of the first transistor-level cut, and R24 from the r
      - Inputs come 1.5 ns after CLK, the clamps switch 0.2 ns to 1.2 ns after it, and stage 2 is clamped one
        cycle after stage 1.
      - the sequencer's clock-to-output at three corners (0.23 ns to 0.84 ns, transistor-level run of the
-       synthesised netlist); wakeup at every corner; the flow slack rows come later (signoff/pending)
+       synthesised netlist); wakeup at every corner; the flow bench, whose SDC holds CLAMP1_N and CLAMP2_N to
+       0.2 ns to 1.2 ns after CLK (rows setup_slack_slow and hold_slack_fast)
    * - R11
      - A short transient after SLEEP rises reads the header at a small VDS.
      - minor
@@ -104,8 +105,9 @@ R13 to R23 from the review of the first transistor-level cut, and R24 from the r
      - serious
      - EN sampled high before SLEEP has risen cancels the power-down, keeps SLEEP low and releases the clamps two
        cycles later. This is written in rtl/tda_seq.sv.
-     - a transistor-level run of the synthesised sequencer showed both cancel cases; the logic bench that checks
-       EN low for one, two and three cycles comes later (signoff/pending)
+     - a transistor-level run of the synthesised sequencer showed both cancel cases; the logic bench checks EN
+       low for one, two and three cycles against its reference model (row logic_bench), and the planted fault
+       tests/faults/seq_cancel.patch drops the cancel rule from the second power-down state
    * - S3
      - A 2.0 ns input pulse loses the stage-2 edge at ss_cold, and IN_P falling well before IN_N can flip a latch.
      - serious

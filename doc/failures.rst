@@ -449,3 +449,19 @@ smallest latch imbalance step of the fit. Each edge is now measured from its con
 ``benches/stages.py`` adds the start back. A ``find par('...')`` measure of the recovery failed in the
 same deck, because ngspice evaluates par() through a hidden node that the deck's ``.save`` list left
 out. The deck now computes each stage's spread in a B-source of its own whose node is saved.
+
+Clamp outputs later than 1.2 ns after CLK in the stock flow
+-----------------------------------------------------------
+
+The design review holds CLAMP1_N and CLAMP2_N to 0.2 ns to 1.2 ns after CLK at every corner, and the flow's
+SDC says so. With the stock flow's defaults the slow corner (ss_n40C_1v60, 5% derate, 50 ps of clock
+uncertainty) missed it by 0.45 ns to 0.50 ns: the tree builder put two levels of clock buffers (0.42 ns)
+before the flops, and buffer_ports a buf_6 (0.24 ns to 0.30 ns) after them. Without the port buffers the
+miss was 0.24 ns, and a root buffer of clkbuf_16 changed nothing, because the tree builder always adds a
+level of sink buffers. With the tree removed after CTS (flow/post_cts.tcl), so that CLK drives the six
+flops as the PLL's own buffer would, the clamp flop still missed by 17 ps: synthesis had merged READY and
+CLAMP1_N, which always hold the same value, into one flop that drove both ports (65 fF). Keeping every flop
+apart (flow/synth_keep.tcl, as scripts/synth_seq.tcl does for the transistor netlist) met it. With the
+PLL's drive modelled as a clkbuf_4 on CLK, CLAMP1_N switches 1.143 ns after CLK against 1.150 ns, and
+every slack is positive (``signoff sim signoff/tda.toml flow``). SLEEP and READY only need to settle within
+the cycle and are held to 3.0 ns.

@@ -28,6 +28,9 @@ standard cells.
  CLK, RST_N, EN --> tda_seq (always on) --> SLEEP, CLAMP1_N, CLAMP2_N, READY
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: operation, power sequence,
+electrical characteristics over the five corners and the main plots.
+
 ## Results
 
 Stage 1 is drawn (see Layout). Every figure is from `signoff run signoff/tda.toml` as CI runs it
@@ -65,6 +68,11 @@ looks like a deviation that alternates from one input to the next, but on the fi
 scale at ff_cold and 0.9% at tt, and the previous input explained less than 0.2% more, so it is the
 expansion and not a memory of the previous conversion (a least-squares fit of that run's output
 edges; not repeated on the present stage 1).
+
+The sequencer's rows came after that run too. Its self-checking bench and reset test in Icarus find no
+failure and no unknown output, and the stock OpenROAD flow routes it with no violation, with setup slack
+of 0.007 ns and 0.794 ns and hold slack of 0.282 ns and 0.059 ns at the slow and fast corners (`signoff
+sim` of the logic and flow benches; doc/datasheet.rst, Sequencer).
 
 With stage 1 extracted, one row that the schematic met is not met: the power at tt (3.40 mW against
 2.5 mW). The first drawn stage 1 met the whole amplifier's offset only just (1.998 ps) and missed the
@@ -133,7 +141,8 @@ released two cycles after that edge.
 You need the `signoff` sign-off tool installed on the machine; the project uses it to judge every
 row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that what fails is all listed in signoff/pending. You also need ngspice 45, Yosys with
-read_slang, GNU make, Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Python packages (numpy,
+read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make,
+Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Python packages (numpy,
 matplotlib, pytest, gdstk) are installed in a venv under build/ by `make venv`. The layout picture
 needs KLayout's Python module, in the Python that `$PYTHON_EXE` names.
 
@@ -152,20 +161,24 @@ stage at the five corners from the block deck benches/stages.sp, doc/sizing.rst)
 (header bench on the decks benches/gate_*.sp), `make sensitivity` (offset sensitivity of every device
 and net), `make crossings` (sweep and recovery at the crossings of the ranges), one bench at one
 corner without mismatch with `make wakeup CORNER=ff_hot`, `make recovery CORNER=ss_hot` or
-`make model CORNER=ff_cold` (the model against the transistors, doc/model.rst),
+`make model CORNER=ff_cold` (the model against the transistors, doc/model.rst), `make logic-bench`
+(the sequencer's self-checking bench and reset test in Icarus), `make flow` (the stock OpenROAD flow on
+the sequencer, with its slack at the slow and fast corners),
 `make layout` (the stage-1 GDS in build/layout/), `make extracted` (its extraction with parallel
 fingers merged, which the sign-off simulates), `make layout-report` (pair capacitances and area
 of the extracted stage 1), `make layout-picture` (doc/layout.png), `make stage1-offset` (stage 1 alone,
 extracted), and the whole sign-off with `make signoff`. After a sign-off run, `make results` writes the results table above,
-`make plot` the transfer plot and `make bench-cost` the cost of every bench run (doc/sizing.rst,
-Simulation cost). `scripts/compare_runs.py` sets the figures of two sign-off runs side by side, each
+`make plot` the transfer plot, `make datasheet RUN="..."` the datasheet's tables and plots, and
+`make bench-cost` the cost of every bench run (doc/sizing.rst, Simulation cost). `scripts/compare_runs.py` sets the figures of two sign-off runs side by side, each
 against a tenth of its distance to its limit.
 
 Each sign-off run also applies the planted faults of tests/faults/ to a copy of the project and
 checks that each one fails its row. Two are circuit slips in stage 2, which move a figure of the
 model: its latches carry stage 1's latch line (τ2 falls), and its delay line takes the default MIM
-of tda_delay (T_off2 falls, and the gain at tt rises to 22.7 in `signoff sim` of the sweep on a patched copy). Both fail gain_typical. The third
-is a layout slip, a detour of one clamp route in stage 1, which fails stage 1's systematic offset.
+of tda_delay (T_off2 falls, and the gain at tt rises to 22.7 in `signoff sim` of the sweep on a
+patched copy). Both fail gain_typical. The third is a layout slip, a detour of one clamp route in
+stage 1, which fails stage 1's systematic offset, and the fourth a logic slip, the cancel rule left
+out of the sequencer's second power-down state, which fails logic_bench.
 
 CI runs `.ci/run`. It runs the two sign-off configurations one after the other, each on every core
 that `nproc` reports, so that no more simulations run at once than there are cores, and it ends by
@@ -178,9 +191,10 @@ printing its wall time and its CPU time (user and system time of everything that
 | ip/ | SPICE of the blocks: tda_gate, tda_delay, tda_latch, tda_xor, tda_hold, tda_half, tda_stage1, tda_stage2, tda_top, and the gates in tda_logic |
 | layout/tda_stage1.py | gdstk drawing of stage 1 |
 | rtl/tda_seq.sv | power sequencer |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it |
 | model/tda.py | Python model of the amplifier: log law per stage, cascade, best-fit gain and deviation, offset and jitter |
-| benches/ | whole-circuit and block decks, their stimulus and measures (generated by scripts/stimulus.py) and the measurement scripts |
+| benches/ | whole-circuit and block decks, their stimulus and measures (generated by scripts/stimulus.py), the sequencer's SystemVerilog benches and the measurement scripts |
 | scripts/ | tables, characterisation, header bench, synthesis and netlisting, run cost and the comparison of two runs |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | sizing, the model, design review and design failures |
+| doc/ | datasheet, sizing, the model, design review and design failures |
 | tests/ | tests of the measurement and netlist scripts, their cases and the planted faults |
