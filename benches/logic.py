@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -83,7 +84,14 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value}")
     progress("both benches simulate the RTL in Icarus")
+    record_cpu(folder)
     return 0
+
+
+def record_cpu(folder):
+    """CPU time of Icarus, for make bench-cost."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "cpu.txt").write_text(f"cpu_seconds = {used.ru_utime + used.ru_stime:.2f}\n")
 
 
 if __name__ == "__main__":

@@ -482,6 +482,9 @@ the largest change of each row, against what it may move, with the corner where 
    tda_stage1  offset samples       30      sample 17 (ps)         1.7525    1.7719  +0.019     0.1
    tda_stage1  systematic_offset     5      tt (ps)                0.1473    0.1493  +0.002     0.085
 
+The logic and flow benches run no ngspice. Each records the CPU time of the tools that it ran (Icarus,
+or the stock flow and OpenSTA) in cpu.txt in its run folder, which ``make bench-cost`` reads instead.
+
 The model bench came after these runs. At each corner it runs the block deck (47 s to 60 s) and the
 sweep deck (131 s to 176 s), about 1,060 core-seconds over the five corners (``signoff sim`` at each
 corner alone, the machine partly loaded), and its planted fault stage2_delay_mim runs the sweep at tt

@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -98,6 +99,10 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Record the CPU time of the flow and of both timing runs, for make bench-cost
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (folder / "cpu.txt").write_text(f"cpu_seconds = {used.ru_utime + used.ru_stime:.2f}\n")
     return 0
 
 

@@ -16,6 +16,8 @@ ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.MULTILIN
 POINTS = re.compile(r"^Transient timepoints = (\S+)\s*$", re.MULTILINE)
 TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 SOURCE = re.compile(r"^v(?:inp|inn|srcp|srcn)\s+\S+\s+0\s+pwl\(([^)]*)\)", re.MULTILINE | re.IGNORECASE)
+# Written by the command benches that run Icarus or the flow instead of ngspice
+CPU_RECORD = "cpu.txt"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
@@ -113,14 +115,30 @@ def read_run(deck, log):
     return Run(seconds, simulated, points, conversions(deck_text))
 
 
+def read_cpu(path):
+    """Cost of a command bench that runs no ngspice, from the CPU time that it recorded itself."""
+    found = re.findall(r"^cpu_seconds = (\S+)\s*$", path.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise CostError(f"{path}: {len(found)} lines 'cpu_seconds = ...', one expected")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise CostError(f"{path}: unparsed CPU time {found[0]!r}") from None
+    if not seconds >= 0:
+        raise CostError(f"{path}: CPU time {seconds} is not a time")
+    return Run(seconds, 0.0, 0, 0)
+
+
 def folder_runs(folder):
     """Every ngspice run of a run folder: a deck's run.sp, or each run of a command bench in it or below it.
 
     A command bench's run has its deck beside its log, or runs a plain deck of benches/ of the
-    log's name in a folder of its own.
+    log's name in a folder of its own. A command bench that runs no ngspice records its CPU time.
     """
     if (folder / "run.sp").is_file():
         return [read_run(folder / "run.sp", folder / "run.log")]
+    if (folder / CPU_RECORD).is_file():
+        return [read_cpu(folder / CPU_RECORD)]
     pairs = {deck.with_suffix(""): deck for deck in folder.rglob("*.sp")}
     for log in folder.rglob("*.log"):
         if log.name == "command.log" or log.with_suffix("") in pairs:

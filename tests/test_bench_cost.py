@@ -181,3 +181,22 @@ def test_log_without_a_deck_fails(tmp_path):
     shutil.copy(CASES / "cost_deck.log", folder / "nokit.log")
     with pytest.raises(bench_cost.CostError, match="no deck beside it"):
         bench_cost.folder_runs(folder.parent)
+
+
+def test_command_without_ngspice_records_its_cpu(tmp_path):
+    print("the flow's folder: its own CPU record, the flow's many logs left aside")
+    folder = tmp_path / "spec" / "flow" / "tt"
+    (folder / "logs").mkdir(parents=True)
+    (folder / "logs" / "5_2_route.log").write_text("[INFO DRT-0199] Number of violations = 0.\n")
+    (folder / "cpu.txt").write_text("cpu_seconds = 75.40\n")
+    (run,) = bench_cost.folder_runs(folder)
+    assert run.seconds == pytest.approx(75.4) and run.simulated == 0 and run.points == 0
+
+
+@pytest.mark.parametrize("text, message", [("cpu_seconds = many\n", "unparsed"), ("seconds = 3\n", "0 lines"),
+                                           ("cpu_seconds = -1\n", "not a time")])
+def test_bad_cpu_record_fails(tmp_path, text, message):
+    print(f"{text!r} must fail")
+    (tmp_path / "cpu.txt").write_text(text)
+    with pytest.raises(bench_cost.CostError, match=message):
+        bench_cost.folder_runs(tmp_path)
