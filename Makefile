@@ -3,13 +3,13 @@
 PYTHON ?= build/venv/bin/python
 CORNER ?= tt
 CONFIG = signoff/tda.toml
-BENCHES = sequence offset wakeup leakage jitter recovery model
+BENCHES = sequence offset wakeup leakage jitter recovery model power
 CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); import corners; print(corners.corners()['$(CORNER)']['vdd'])")
 
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv layout extracted layout-report layout-picture tables logic logic-bench flow stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset test signoff results plot datasheet bench-cost clean
+.PHONY: all venv layout extracted layout-report layout-picture tables logic logic-bench flow stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset offset-corners test signoff results plot datasheet bench-cost clean
 
 all: logic
 
@@ -71,6 +71,16 @@ sweep: venv logic extracted
 # Any other bench at one corner, without mismatch: make wakeup CORNER=ff_hot
 $(BENCHES): venv logic extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Offset of the 30 mismatch samples at corners other than the row's, outside CI: make offset-corners
+# signoff reports the row as missed where the sigma is above 2 ps, so its status is ignored, and
+# the statistics fail by themselves when a sample left no figure
+OFFSET_CORNERS ?= ss_cold
+offset-corners: venv logic extracted
+	for corner in $(OFFSET_CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j $(shell nproc) --out build/offset_corners/$$corner; \
+	  $(PYTHON) scripts/offset_corners.py build/offset_corners/$$corner/spec/offset || exit 1; \
+	done
 
 # Stage 1 alone, loaded by stage 2, at one corner: make stage1-offset CORNER=ss_hot
 stage1-offset: venv extracted

@@ -387,6 +387,65 @@ at both ends.
 
 .. include:: crossings.rst
 
+Power
+-----
+
+``make power`` runs ``benches/power.sp``, the sweep's stimulus and window on the blocks of ``tda_top``
+with a sense source into the supply of each, stage 1 extracted and stage 2 as a schematic. At tt it
+gives (``signoff sim signoff/tda.toml power --corner tt``, the circuit of commit 686390e):
+
+.. list-table:: Supply power at tt, 250 MS/s (stage 1 extracted)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Energy per conversion (pJ)
+   * - stage 1
+     - 1.770
+     - 7.08
+   * - stage 2
+     - 1.602
+     - 6.41
+   * - sequencer
+     - 0.026
+     - 0.10
+   * - output clamp driver of the top level
+     - 0.000
+     - 0.00
+   * - all, from the one VDD source
+     - 3.398
+     - 13.59
+
+The parts add up to the whole to every printed digit, and the whole equals the sweep's power row
+(3.398 mW). The architecture's budget is 2.3 mW: stage 1 1.45 mW, stage 2 0.8 mW and the rest
+0.05 mW. The energy of each group of cells inside a stage (clamps, delay paths, AND2s, latches with
+their resets, filters, holds, header and decap) from its switched capacitance has not been tabulated
+yet.
+
+The offset grows at slow and cold corners, where the overdrive of every static gate falls.
+``make offset-corners`` runs the offset bench with its 30 fixed-seed samples at ss_cold (or the
+corners that ``OFFSET_CORNERS`` names) outside CI, and ``scripts/offset_corners.py`` gives the sigma
+about the mean, as signoff takes it. On the circuit of commit 686390e, before any change for power:
+
+.. list-table:: Offset at ss_cold, 30 samples (stage 1 extracted, make offset-corners)
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - tt (the offset row)
+   * - Sigma (ps)
+     - 2.641
+     - 1.487
+   * - Mean (ps)
+     - −0.289
+     - −0.186
+   * - Smallest and largest sample (ps)
+     - −6.160 and +5.163
+     - −3.454 and +2.618
+
+The specification holds the offset at tt only, where it is 1.49 ps against 2 ps. No change for power
+may raise the ss_cold figure, and 2 ps at every corner is the aim.
+
 Simulation cost
 ---------------
 

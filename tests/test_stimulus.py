@@ -32,6 +32,18 @@ def test_deck_runs_as_long_as_its_stimulus(name):
     assert deck_stop(name) == pytest.approx(stop)
 
 
+def test_power_deck_runs_the_sweep():
+    print("power: the sweep's stimulus, run length and power window")
+    stop, window = stimulus_note("sweep")
+    assert deck_stop("power") == pytest.approx(stop)
+    text = (BENCHES / "power.sp").read_text()
+    assert ".include benches/stimulus/sweep.inc" in text
+    found = re.findall(r"from=([\d.]+)n to=([\d.]+)n", text)
+    assert len(found) == 6
+    for start, end in found:
+        assert (float(start), float(end)) == pytest.approx(window)
+
+
 def test_power_window_is_the_sweeps():
     print("sweep: power window of the deck against the stimulus")
     _, window = stimulus_note("sweep")

@@ -161,7 +161,9 @@ stage at the five corners from the block deck benches/stages.sp, doc/sizing.rst)
 (header bench on the decks benches/gate_*.sp), `make sensitivity` (offset sensitivity of every device
 and net), `make crossings` (sweep and recovery at the crossings of the ranges), one bench at one
 corner without mismatch with `make wakeup CORNER=ff_hot`, `make recovery CORNER=ss_hot` or
-`make model CORNER=ff_cold` (the model against the transistors, doc/model.rst), `make logic-bench`
+`make model CORNER=ff_cold` (the model against the transistors, doc/model.rst), `make power` (the
+supply power of each block at tt), `make offset-corners` (the offset bench's 30 samples at ss_cold,
+outside CI), `make logic-bench`
 (the sequencer's self-checking bench and reset test in Icarus), `make flow` (the stock OpenROAD flow on
 the sequencer, with its slack at the slow and fast corners),
 `make layout` (the stage-1 GDS in build/layout/), `make extracted` (its extraction with parallel
