@@ -465,3 +465,67 @@ apart (flow/synth_keep.tcl, as scripts/synth_seq.tcl does for the transistor net
 PLL's drive modelled as a clkbuf_4 on CLK, CLAMP1_N switches 1.143 ns after CLK against 1.150 ns, and
 every slack is positive (``signoff sim signoff/tda.toml flow``). SLEEP and READY only need to settle within
 the cycle and are held to 3.0 ns.
+
+Power: stage 2 built from a lower g_m
+-------------------------------------
+
+With the power breakdown in hand (stage 1 1.770 mW, stage 2 1.602 mW, sequencer 0.026 mW at tt, ``make
+power``), the next lever was the one the earlier attempts left alone: stage 2's τ2 and T_off2 built from a
+lower g_m instead of capacitance. The deciding feedback NMOS of both stage-2 latches and the delay NMOS of its
+paths went from 0.6 µm to 1.2 µm of channel, the latch MIM and the long-path MIM and gate load were cut to
+keep the gain, and in later steps the static gates of stage 2 were halved. Each step was run on a copy of
+the project with stage 1 extracted (``signoff sim signoff/tda.toml sweep`` and ``power``, the offset rows
+with their 30 samples), and none of it is in the design yet.
+
+.. list-table:: Stage-2 g_m steps (signoff sim on copies, stage 1 extracted)
+   :header-rows: 1
+
+   * - Step
+     - Change against the design
+     - Power at tt: all, stage 2 (mW)
+     - Gain tt / ff_cold / ss_hot
+     - Linearity ff_cold (%)
+     - Stage-2 margin ss_hot (ns)
+   * - A
+     - 1.2 µm channels, latch MIM 6.0 µm, long-path MIM 3.7 µm, gate load 7.15 µm, reset and latch
+       PMOS halved
+     - 3.141, 1.345
+     - 20.7 / 22.4 / 18.6
+     - 10.05
+     - −3.23 (recovery 6.7%)
+   * - B
+     - A with the 16 µm resets kept, latch MIM 5.4 µm
+     - 3.170
+     - 17.2 / 18.6 / 16.4
+     - 8.42
+     - 0.22
+   * - C
+     - B with latch MIM 5.0 µm and long-path MIM 4.0 µm
+     - 3.164, 1.368
+     - 15.0 / 16.3 / 14.2
+     - 7.21
+     - 0.42
+   * - D
+     - C with stage 2's AND2s, clamp gates and path inverters halved, and the holds' set, output and
+       keep gates halved
+     - 2.973
+     - 14.8 / 15.5 / 14.3
+     - 5.76
+     - 0.19
+   * - E
+     - D with the holds' output and keep gates kept
+     - 2.994, 1.208
+     - 14.8 / 15.5 / 14.3
+     - 6.41
+     - 0.37
+
+Step C keeps every row of the sweep at five corners (gain 13.9 at ss_cold and 14.6 at ff_hot, linearity at
+most 7.21%, systematic offset at most 0.75 ps at ss_hot) and saves 0.23 mW. Step A lost the stage-2
+recovery at ss_hot with halved resets, and step D the R28 margin of 0.25 ns with slower holds. Step E meets
+every sweep row at five corners, the recovery at ss_hot (0 errors), the wake-up at ss_cold (17.97 ns) and
+the offset row at tt (1.528 ps against 1.487 ps), but raises the offset at ss_cold from 2.641 ps to
+2.792 ps (30 samples each), which the power work must not do. Step C alone gives 1.486 ps at tt and
+2.687 ps at ss_cold, so even the g_m lever raises the ss_cold figure, by 0.046 ps. Which devices add it
+was not run (the sensitivity study was not repeated at ss_cold). Step E still leaves 2.99 mW against
+2.5 mW, with stage 1 at 1.76 mW of it, so the row also needs stage 1's share (its wiring, its latch MIMs
+and more overdrive at cold on its deciding devices), and it stays in signoff/pending.
