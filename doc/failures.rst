@@ -529,3 +529,10 @@ the offset row at tt (1.528 ps against 1.487 ps), but raises the offset at ss_co
 was not run (the sensitivity study was not repeated at ss_cold). Step E still leaves 2.99 mW against
 2.5 mW, with stage 1 at 1.76 mW of it, so the row also needs stage 1's share (its wiring, its latch MIMs
 and more overdrive at cold on its deciding devices), and it stays in signoff/pending.
+
+The stage-1 latch MIMs were tried the same way, before drawing them: two 1 µm by 1 µm cap_mim_m3_1 on
+each of the four latch nodes, added to the schematic and to the extracted netlist of a copy (not drawn, so
+without their wiring). At tt the gain rose from 16.25 to 16.93 and the power from 3.398 to 3.408 mW, the
+linearity at ff_cold rose from 7.30% to 7.67%, above the 7.3% that the power work must keep, and the
+stage-2 margin at ss_hot fell to 0.26 ns against its 0.25 ns (``signoff sim signoff/tda.toml sweep`` at
+tt, ff_cold and ss_hot). The MIMs therefore come with a lower τ1 or a longer T_off1 elsewhere in stage 1.
