@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 
+import waveform
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "tda_seq.sv"
 BENCHES = {
@@ -38,13 +40,10 @@ def run(command, folder, log):
 
 def figure(text, name, marker, where):
     """The one 'name = N' line of a bench's log, which must equal the bench's own marked lines."""
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise LogicError(f"{where}: {len(found)} lines '{name} = N', one expected")
-    try:
-        value = int(found[0])
-    except ValueError:
-        raise LogicError(f"{where}: unparsed {name} {found[0]!r}") from None
+    number = waveform.printed_figure(text, name, LogicError, where)
+    if number != int(number):
+        raise LogicError(f"{where}: {name} = {number} is not a count")
+    value = int(number)
     marked = len(re.findall(rf"^{marker}\b", text, flags=re.MULTILINE))
     if value != marked:
         raise LogicError(f"{where}: {name} = {value} but {marked} lines start with {marker}")

@@ -165,3 +165,32 @@ def signoff_environment(error):
         paths[name] = path
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     return folder, vdd, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]
+
+
+def printed_figure(text, name, error, where):
+    """The number of the one line 'name = value' that a bench printed, finite."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise error(f"{where}: {len(found)} lines '{name} = ...', one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise error(f"{where}: unparsed {name} {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} is {found[0]}, not a finite number")
+    return value
+
+
+def sample_figures(folder, name, error):
+    """The figure that each mismatch sample's post.log printed, by sample number, in sample order."""
+    folder = pathlib.Path(folder)
+    samples = sorted(folder.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise error(f"{folder}: no sample folders")
+    values = {}
+    for sample in samples:
+        log = sample / "post.log"
+        if not log.is_file():
+            raise error(f"{log}: no such file")
+        values[int(sample.name.rsplit("_", 1)[1])] = printed_figure(log.read_text(), name, error, log)
+    return values

@@ -2,7 +2,6 @@
 # Stock OpenROAD flow on tda_seq, with its slack at the slow and fast corners
 
 import json
-import math
 import os
 import pathlib
 import re
@@ -11,6 +10,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 SLACK = ROOT / "flow" / "slack.tcl"
@@ -51,16 +53,7 @@ def route_violations(logs):
 
 
 def slack(text, name, where):
-    found = re.findall(rf"^{name} = (\S+)\s*$", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise FlowError(f"{where}: {len(found)} lines '{name} = ...', one expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FlowError(f"{where}: unparsed {name} {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise FlowError(f"{where}: {name} is {found[0]}, so no path was timed")
-    return value
+    return waveform.printed_figure(text, name, FlowError, where)
 
 
 def main():

@@ -8,6 +8,9 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
+
 BENCHES = ROOT / "benches"
 MERGE_WINDOW = 1e-9
 
@@ -117,13 +120,7 @@ def read_run(deck, log):
 
 def read_cpu(path):
     """Cost of a command bench that runs no ngspice, from the CPU time that it recorded itself."""
-    found = re.findall(r"^cpu_seconds = (\S+)\s*$", path.read_text(), flags=re.MULTILINE)
-    if len(found) != 1:
-        raise CostError(f"{path}: {len(found)} lines 'cpu_seconds = ...', one expected")
-    try:
-        seconds = float(found[0])
-    except ValueError:
-        raise CostError(f"{path}: unparsed CPU time {found[0]!r}") from None
+    seconds = waveform.printed_figure(path.read_text(), "cpu_seconds", CostError, path)
     if not seconds >= 0:
         raise CostError(f"{path}: CPU time {seconds} is not a time")
     return Run(seconds, 0.0, 0, 0)

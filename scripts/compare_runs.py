@@ -5,11 +5,13 @@ import argparse
 import csv
 import dataclasses
 import pathlib
-import re
 import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
+
 SHARE = 0.1
 SIGMA_TOLERANCE = 0.05
 SAMPLE_TOLERANCE = 0.1
@@ -99,23 +101,7 @@ def read_values(out):
 def sample_values(out, figure):
     """Each mismatch sample's printed figure: sample number -> value."""
     bench, name = figure.split(".", 1)
-    folders = sorted((out / "spec" / bench).glob("*_sample_*"))
-    if not folders:
-        raise CompareError(f"{out / 'spec' / bench}: no sample folders")
-    values = {}
-    for folder in folders:
-        number = int(folder.name.rsplit("_", 1)[1])
-        log = folder / "post.log"
-        if not log.is_file():
-            raise CompareError(f"{log}: no such file")
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log.read_text(), flags=re.MULTILINE)
-        if len(found) != 1:
-            raise CompareError(f"{log}: {len(found)} lines '{name} = ...', one expected")
-        try:
-            values[number] = float(found[0])
-        except ValueError:
-            raise CompareError(f"{log}: unparsed {name} {found[0]!r}") from None
-    return values
+    return waveform.sample_figures(out / "spec" / bench, name, CompareError)
 
 
 # Comparison

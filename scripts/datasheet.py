@@ -2,10 +2,8 @@
 """Datasheet tables and plots from a sign-off run"""
 
 import argparse
-import csv
 import math
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -17,6 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import waveform  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import compare_runs  # noqa: E402
+import results_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 GENERATOR = "scripts/datasheet.py"
@@ -35,20 +37,13 @@ def progress(message):
 
 def read_values(out):
     """Figures of a sign-off run: row -> where -> value."""
-    path = out / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
+    try:
+        figures = compare_runs.read_values(out)
+    except compare_runs.CompareError as error:
+        raise DatasheetError(str(error)) from None
     values = {}
-    with path.open(newline="") as handle:
-        for number, record in enumerate(csv.DictReader(handle), start=2):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise DatasheetError(f"{path}:{number}: unparsed record {record}") from None
-            where = record["where"].split(" temp=")[0].split(",")[0]
-            values.setdefault(record["row"], {})[where] = value
-    if not values:
-        raise DatasheetError(f"{path}: no figures")
+    for (row, where), value in figures.items():
+        values.setdefault(row, {})[where.split(" temp=")[0].split(",")[0]] = value
     return values
 
 
@@ -57,16 +52,7 @@ def printed(log, names):
     if not log.is_file():
         raise DatasheetError(f"{log}: no such file")
     text = log.read_text()
-    found = {}
-    for name in names:
-        lines = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, flags=re.MULTILINE)
-        if len(lines) != 1:
-            raise DatasheetError(f"{log}: {len(lines)} lines '{name} = ...', one expected")
-        try:
-            found[name] = float(lines[0])
-        except ValueError:
-            raise DatasheetError(f"{log}: unparsed {name} {lines[0]!r}") from None
-    return found
+    return {name: waveform.printed_figure(text, name, DatasheetError, log) for name in names}
 
 
 def model_figures(out):
@@ -76,11 +62,8 @@ def model_figures(out):
 
 
 def offset_samples(out, bench):
-    """The offset of each mismatch sample of an offset bench, in ps."""
-    folders = sorted((out / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if not folders:
-        raise DatasheetError(f"{out / 'spec' / bench}: no sample folders")
-    return [printed(folder / "post.log", ["offset_ps"])["offset_ps"] for folder in folders]
+    """The offset of each mismatch sample of an offset bench, in ps, in sample order."""
+    return list(waveform.sample_figures(out / "spec" / bench, "offset_ps", DatasheetError).values())
 
 
 def spread(values, corners=CORNERS):
@@ -116,13 +99,7 @@ def read_limits(configurations):
         if "include" in table:
             limits.update(read_limits([ROOT / table["include"]]))
         for row in table.get("spec", []):
-            unit = f" {row['unit']}" if row.get("unit") else ""
-            parts = []
-            if "min" in row:
-                parts.append(f"≥ {row['min']:g}{unit}")
-            if "max" in row:
-                parts.append(f"≤ {row['max']:g}{unit}")
-            limits[row["name"]] = " and ".join(parts)
+            limits[row["name"]] = results_table.limit_text(row)
     return limits
 
 

@@ -4,8 +4,10 @@
 import argparse
 import math
 import pathlib
-import re
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import waveform  # noqa: E402
 
 
 class OffsetError(Exception):
@@ -14,22 +16,7 @@ class OffsetError(Exception):
 
 def samples(folder):
     """offset_ps of every sample folder of an offset bench's run: sample number -> ps."""
-    folder = pathlib.Path(folder)
-    found = {}
-    for sample in sorted(folder.glob("*_sample_*")):
-        log = sample / "post.log"
-        if not log.is_file():
-            raise OffsetError(f"{log}: no such file")
-        lines = re.findall(r"^offset_ps = (\S+)\s*$", log.read_text(), flags=re.MULTILINE)
-        if len(lines) != 1:
-            raise OffsetError(f"{log}: {len(lines)} lines 'offset_ps = ...', one expected")
-        try:
-            value = float(lines[0])
-        except ValueError:
-            raise OffsetError(f"{log}: unparsed offset {lines[0]!r}") from None
-        if not math.isfinite(value):
-            raise OffsetError(f"{log}: offset is not finite")
-        found[int(sample.name.rsplit("_", 1)[1])] = value
+    found = waveform.sample_figures(folder, "offset_ps", OffsetError)
     if len(found) < 2:
         raise OffsetError(f"{folder}: {len(found)} mismatch samples, at least two needed")
     return found

@@ -56,9 +56,9 @@ def test_tables_from_a_run(tmp_path):
     write_run(tmp_path / "tda")
     values = datasheet.read_values(tmp_path / "tda")
     model = datasheet.model_figures(tmp_path / "tda")
-    text = datasheet.characteristics(values, {"offset": {"tt": 1.09}}, model, "run X", {"gain": "≥ 8 and ≤ 32"})
+    text = datasheet.characteristics(values, {"offset": {"tt": 1.09}}, model, "run X", {"gain": "at least 8 and at most 32"})
     assert ("   * - Time gain\n     - best fit over ±20 ps, 250 MS/s\n     - 15.8\n     - 16.2\n     - 16.7\n     - \n"
-            "     - ≥ 8 and ≤ 32") in text
+            "     - at least 8 and at most 32") in text
     assert "     - 1.49\n" in text and "     - 1.09\n" in text and "run X" in text
     assert "Supply current asleep" in text
     corners = datasheet.per_corner(values, model, "run X")
@@ -86,9 +86,9 @@ def test_garbled_values_fail(tmp_path):
 def test_limits_of_the_configurations():
     print("limits of the locked rows and the project's own, through the include")
     limits = datasheet.read_limits([ROOT / "signoff" / "tda.toml"])
-    assert limits["gain"] == "≥ 8 and ≤ 32"
-    assert limits["power"] == "≤ 2.5 mW"
-    assert limits["systematic_offset"] == "≥ -1 ps and ≤ 1 ps"
+    assert limits["gain"] == "at least 8 and at most 32"
+    assert limits["power"] == "at most 2.5 mW"
+    assert limits["systematic_offset"] == "at least -1 ps and at most 1 ps"
 
 
 def test_sequencer_table_from_its_own_runs(tmp_path):

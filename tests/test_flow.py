@@ -40,7 +40,7 @@ def test_slack_read_with_its_sign():
 @pytest.mark.parametrize("text, message", [
     ("hold_slack_ns = 0.3\n", "0 lines"),
     ("setup_slack_ns = 0.1\nsetup_slack_ns = 0.2\n", "2 lines"),
-    ("setup_slack_ns = INF\n", "no path was timed"),
+    ("setup_slack_ns = INF\n", "not a finite number"),
     ("setup_slack_ns = slack\n", "unparsed"),
 ])
 def test_bad_slack_fails(text, message):

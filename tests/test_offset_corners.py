@@ -30,7 +30,7 @@ def test_sigma_about_the_mean(tmp_path):
 
 
 @pytest.mark.parametrize("values, message", [(["1.0", "x2"], "unparsed"), (["1.0"], "at least two"),
-                                             (["1.0", "nan"], "not finite")])
+                                             (["1.0", "nan"], "not a finite number")])
 def test_bad_samples_fail(tmp_path, values, message):
     print(f"samples {values} must fail")
     write_samples(tmp_path, values)
