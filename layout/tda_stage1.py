@@ -620,7 +620,10 @@ CHANNELS = {
 }
 BUS_WIDTH = 0.4
 # x and side of the long path's MIM
-LONG_MIM = (0.8, 2.7)
+LONG_MIM = (0.8, 3.1)
+# x of each latch node's MIM over the latch row, and their side
+LATCH_MIMS = {"Q": 1.0, "QB": 3.8}
+LATCH_MIM_SIDE = 1.0
 
 
 def half_column(name):
@@ -634,7 +637,10 @@ def half_column(name):
                     column.extend("LONG_OTHER", (net, number))
     x, side = LONG_MIM
     column.add_mim("fall_l", x, side, 1)
-    column.assign_lanes(fixed={"VSS_1": 0.5})
+    for net, x in LATCH_MIMS.items():
+        column.add_mim(net, x, LATCH_MIM_SIDE, 3)
+    # ground lanes of the MIMs outside their plates, clear of capm.8 and capm.11
+    column.assign_lanes(fixed={"VSS_1": 0.5, "VSS_2": 0.5, "VSS_3": 5.1})
     column.place()
     column.draw()
     return column
