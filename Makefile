@@ -9,7 +9,7 @@ CORNER_VDD = $(shell python3 -c "import sys; sys.path.insert(0, 'scripts'); impo
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all venv layout extracted layout-report layout-picture tables logic logic-bench flow stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset offset-corners test signoff results plot datasheet bench-cost clean
+.PHONY: all venv layout extracted layout-report layout-picture tables energy logic logic-bench flow stimulus characterize gate sensitivity crossings sweep $(BENCHES) stage1-offset offset-corners test signoff results plot datasheet bench-cost clean
 
 all: logic
 
@@ -56,6 +56,11 @@ gate: venv
 # Offset sensitivity per device and net at one corner: make sensitivity CORNER=tt RUNS=/tmp/sensitivity
 sensitivity: venv
 	$(PYTHON) scripts/sensitivity.py --corner $(CORNER) $(if $(RUNS),--runs $(RUNS)) $(if $(PARTS),--parts $(PARTS))
+
+# Switched-capacitance energy of each group of cells at tt beside the block powers of the same run,
+# stage 1 extracted; writes doc/energy.rst
+energy: venv logic extracted
+	$(PYTHON) scripts/energy.py --doc doc/energy.rst
 
 # Sweep and recovery at the crossings of the specification's ranges, outside CI
 crossings: venv logic

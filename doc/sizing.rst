@@ -418,9 +418,48 @@ gives (``signoff sim signoff/tda.toml power --corner tt``, the circuit of commit
 
 The parts add up to the whole to every printed digit, and the whole equals the sweep's power row
 (3.398 mW). The architecture's budget is 2.3 mW: stage 1 1.45 mW, stage 2 0.8 mW and the rest
-0.05 mW. The energy of each group of cells inside a stage (clamps, delay paths, AND2s, latches with
-their resets, filters, holds, header and decap) from its switched capacitance has not been tabulated
-yet.
+0.05 mW.
+
+``make energy`` (``scripts/energy.py``) divides each block's power among its groups of cells by the
+capacitance that each net switches. It runs the power bench once more at tt with every net saved, stage 1
+extracted and stage 2 as a schematic, and sets C VDD² of each group beside the block powers of the same
+run. A net belongs to the group of the cell that drives it, so a clamp output with the gates of both paths
+on it counts as a clamp, and the early taps, which drive only the AND2s, count with the AND2s. The run
+costs about 3 core-minutes. The table below is its output, included as it was written.
+
+.. include:: energy.rst
+
+C VDD² accounts for 1.656 mW of stage 1's 1.770 mW and 1.487 mW of stage 2's 1.602 mW (make energy, the
+circuit of commit 5076b23, stage 1 extracted). The 0.11 mW left in each stage is mostly short-circuit
+current, drawn while slow ramps (the long-path fall nodes, the filter nodes and the latch nodes while they
+resolve) pass the middle of the supply, with some leakage. The count is an estimate within a few percent,
+because it counts a capacitance between two switching nets at both ends and charges the overshoot that
+coupling adds to a rise. That is why it exceeds the sequencer's measure by 0.005 mW. On an inverter that
+drives 100 fF (tests/test_energy.py) it agrees with the energy that the supply delivers within 0.3%. The
+bench's own sources charge the inputs, CLK and the nodes of the output load buffers (0.106 mW), which no
+block figure contains.
+
+In stage 1 the delay paths (0.56 mW) and the AND2s with their early taps (0.40 mW) lead, ahead of the
+filters (0.29 mW) and the latches (0.26 mW). Its wiring carries 479 fF of the 2045 fF that it switches
+per conversion, about 0.39 mW. Less wiring is the one saving that lowers both power and offset, because
+the same capacitance slows the nodes on which mismatch acts.
+
+In stage 2 the holds (0.40 mW), the latches with their resets (0.37 mW) and the delay paths (0.31 mW)
+lead. The architecture's budget takes stage 2 to 0.8 mW by replacing its latch and delay capacitance with
+a lower g_m and by shrinking its holds, clamps, paths and AND2s about twofold, which costs little offset
+because stage 2's static gates are referred to the input through G1. The table shows where the 0.8 mW can
+come from:
+
+- The latch MIMs carry 0.27 mW of the latches' 0.37 mW. Most of it goes when τ2 comes from a lower g_m
+  on the deciding devices, and a small MIM stays on every latch node.
+- The two long-path fall nodes carry 0.21 mW. Their MIMs (57 fF each, 0.09 mW) and the 14.3 µm gate load
+  beside each (59 fF, about 0.10 mW) set T_off2, which a lower g_m on the delay devices can set instead.
+- The holds (0.40 mW), the AND2s with their early taps (0.19 mW), the clamps (0.05 mW) and the rest of
+  the paths (0.10 mW) are nearly all device capacitance, so shrinking them about twofold saves about
+  0.36 mW.
+
+Together that is at most about 0.8 mW, less the latch MIM that stays and the gate capacitance that the
+longer channels of a lower g_m add.
 
 The offset grows at slow and cold corners, where the overdrive of every static gate falls.
 ``make offset-corners`` runs the offset bench with its 30 fixed-seed samples at ss_cold (or the
