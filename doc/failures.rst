@@ -536,3 +536,21 @@ without their wiring). At tt the gain rose from 16.25 to 16.93 and the power fro
 linearity at ff_cold rose from 7.30% to 7.67%, above the 7.3% that the power work must keep, and the
 stage-2 margin at ss_hot fell to 0.26 ns against its 0.25 ns (``signoff sim signoff/tda.toml sweep`` at
 tt, ff_cold and ss_hot). The MIMs therefore come with a lower τ1 or a longer T_off1 elsewhere in stage 1.
+
+Stage-1 latch MIMs drawn
+------------------------
+
+Each latch node of stage 1 now carries a 1 µm cap_mim_m3_1 in each of its two halves, drawn at the top of
+the latch row with its top plate joined to the node's lane over the N devices. As first drawn, with the
+long path's MIM at 2.7 µm, the gain at tt rose from 16.25 to 17.90 and the linearity at ff_cold from
+7.30% to 8.02% (``signoff sim signoff/tda.toml sweep`` at tt and ff_cold, extracted), twice the rise that
+the MIMs alone gave on a copy (16.93 and 7.67%, above). The layout report put the cause in the wiring: the
+MIM and its met4 riser add about 4.4 fF of extracted capacitance to each latch node on top of the MIM
+itself (qa 34.04 fF against 29.66 fF), and the coupling of qa to qba rose from 5.86 fF to 7.04 fF, which
+acts twice on a regenerating pair. Two other placements were drawn and extracted, the MIMs centred over
+their own lanes with QB's 2.5 µm lower (qa to qba 7.38 fF) and both MIMs beside the cross-coupled pair
+(6.93 fF, and a via2 within 0.1 µm of a plate), and neither took the coupling back, so the first placement
+stays. The long path's MIM grew from 2.7 µm to 3.1 µm in each half instead, which lengthens T_off1 by
+about as much as the MIMs lengthen τ1. G1 is 4.84 at tt as before (``signoff sim signoff/tda_stage1.toml
+stage1_offset``), the gain at tt is 16.17, and the linearity at ff_cold fell to 6.33%, because ±20 ps is
+now a smaller share of T_off1.
