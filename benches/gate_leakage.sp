@@ -15,14 +15,14 @@ x1 vdd 0 sleep 0 vddv1 clampd1 tda_gate header_fingers={header_fingers1}
 + decap_fingers={decap_fingers1}
 cown1 vddv1 0 {own_cap1}
 rbleed1 vddv1 0 {bleed_ohms}
-xclamp1 clampd1 vddv1 gate_clamp_load
+xclamp1 clampd1 vddv1 gate_clamp_load1
 
 x2 vdd 0 sleep 0 vddv2 clampd2 tda_gate header_fingers={header_fingers2}
 + ramp_width={ramp_width2} kick_width={kick_width2} miller_side={miller_side2}
 + decap_fingers={decap_fingers2}
 cown2 vddv2 0 {own_cap2}
 rbleed2 vddv2 0 {bleed_ohms}
-xclamp2 clampd2 vddv2 gate_clamp_load
+xclamp2 clampd2 vddv2 gate_clamp_load2
 
 .ic v(vddv1)={vdd} v(vddv2)={vdd}
 .options vntol=1e-9 abstol=1e-15

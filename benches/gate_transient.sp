@@ -36,7 +36,7 @@ iaverage1 vddv1 0 pwl(0 0 {load_on} 0 {load_on + load_edge} {average1}
 + {load_off} {average1} {load_off + load_edge} 0)
 ipulse1 vddv1 0 pulse(0 {pulse1} {pulse_first} {edge} {edge} {pulse_width - edge}
 + {pulse_period} {pulse_count})
-xclamp1 clampd1 vddv1 gate_clamp_load
+xclamp1 clampd1 vddv1 gate_clamp_load1
 
 * Stage 2, alike
 vsupply2 vdd vdd2 0
@@ -52,7 +52,7 @@ iaverage2 vddv2 0 pwl(0 0 {load_on} 0 {load_on + load_edge} {average2}
 + {load_off} {average2} {load_off + load_edge} 0)
 ipulse2 vddv2 0 pulse(0 {pulse2} {pulse_first} {edge} {edge} {pulse_width - edge}
 + {pulse_period} {pulse_count})
-xclamp2 clampd2 vddv2 gate_clamp_load
+xclamp2 clampd2 vddv2 gate_clamp_load2
 
 .tran 2p {t_stop} 0 5p
 

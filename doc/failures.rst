@@ -536,3 +536,20 @@ without their wiring). At tt the gain rose from 16.25 to 16.93 and the power fro
 linearity at ff_cold rose from 7.30% to 7.67%, above the 7.3% that the power work must keep, and the
 stage-2 margin at ss_hot fell to 0.26 ns against its 0.25 ns (``signoff sim signoff/tda.toml sweep`` at
 tt, ff_cold and ss_hot). The MIMs therefore come with a lower τ1 or a longer T_off1 elsewhere in stage 1.
+
+First conversion after the clamp release read low at ss_cold
+-------------------------------------------------------------
+
+The wake-up bench at ss_cold counted its first good conversion one period late (17.96 ns): the first
+conversion after the clamp release read 236 ps against 320 ps settled. The header was the first suspect,
+because the gate bench had sized it for estimated stage currents of 0.45 mA and 0.7 mA, where the power
+bench measures 0.98 mA and 0.89 mA at tt. The VDDV measures that the wake-up deck now prints cleared it.
+At the first input edge after the release, VDDV of both stages was within 1.8 mV of its value ten
+conversions later at ss_cold and ss_hot, and only stage 1 read low (91.5 ps against 122 ps). Its clamp net
+took 1.73 ns from CLAMP1_N to 90% of VDD and stood at 0.88 V when the input edge came, so the clamp NAND2
+gates pulled their outputs down through a half-open NMOS. The clamp driver in tda_gate had been sized in
+the gate bench against four standard-cell NAND2 inputs and 7 fF, while the drawn stage 1 loads it with six
+6/6 µm clamp NAND2 inputs and 36 fF of wiring. Its output stage went from 2/1 µm to 10/4 µm, which brings
+the net to 90% in 0.54 ns and 0.49 ns before the input edge at ss_cold. The first conversion after the
+release is now good at every corner (``signoff sim signoff/tda.toml wakeup``, stage 1 extracted), and the
+gate bench loads each driver with its own stage's clamp inputs.

@@ -217,11 +217,14 @@ Header
 ------
 
 ``scripts/gate_bench.py`` (``make gate``) runs the header of each stage as a block at the five
-corners, with estimated stage loads (0.45 mA and 0.7 mA average, 2.25 mA and 3.5 mA pulses, 3 pF and
-8 pF of own capacitance). It runs three plain decks, ``benches/gate_transient.sp``,
-``gate_capacitance.sp`` and ``gate_leakage.sp``, whose ``.meas`` lines take every edge, peak and mean
-of the transient. The script fits the capacitance over its AC band and reads the leakage once the
-VDDV ramp has settled. Every budget is met:
+corners. It runs three plain decks, ``benches/gate_transient.sp``, ``gate_capacitance.sp`` and
+``gate_leakage.sp``, whose ``.meas`` lines take every edge, peak and mean of the transient. The script
+fits the capacitance over its AC band and reads the leakage once the VDDV ramp has settled. The stage
+loads are current sources taken from the power bench at tt (``signoff sim signoff/tda.toml power
+--corner tt``, stage 1 extracted). Each stage draws its mean current (0.98 mA and 0.89 mA) and, once a
+conversion, a 0.5 ns pulse that brings it to the largest mean over 0.5 ns of its current (3.64 mA and
+4.51 mA), read from the stage currents of the same deck and corner written out with ``wrdata``. Each stage also carries 3 pF and 8 pF of own capacitance and the gate inputs
+of its clamp net (``benches/gate_clamp_load.inc``). Every budget is met:
 
 .. list-table:: Header (schematic, make gate)
    :header-rows: 1
@@ -233,17 +236,17 @@ VDDV ramp has settled. Every budget is met:
      - ff_cold
      - ff_hot
    * - VDDV charge, stage 1 / 2, at most 8 ns (ns)
-     - 4.05 / 4.07
-     - 5.01 / 5.07
-     - 6.42 / 6.34
-     - 2.69 / 2.73
-     - 3.79 / 3.79
+     - 4.07 / 4.07
+     - 5.03 / 5.07
+     - 6.44 / 6.34
+     - 2.70 / 2.74
+     - 3.80 / 3.79
    * - Inrush of both headers, at most 30 mA (mA)
      - 14.2
      - 12.0
      - 7.9
-     - 24.3
-     - 14.8
+     - 24.4
+     - 14.9
    * - VDDV capacitance of both stages, under 30 pF (pF)
      - 21.6
      - 21.8
@@ -251,22 +254,114 @@ VDDV ramp has settled. Every budget is met:
      - 21.3
      - 21.4
    * - Droop in the decision window, stage 1 / 2, at most 20 mV (mV)
-     - 11.8 / 11.6
-     - 15.2 / 15.0
-     - 14.8 / 14.6
-     - 9.3 / 9.2
-     - 10.3 / 10.2
-   * - DC drop, at most 40 mV (mV)
-     - 2.4
-     - 3.1
-     - 3.6
-     - 1.9
-     - 2.2
+     - 14.0 / 12.0
+     - 18.1 / 15.6
+     - 17.6 / 15.1
+     - 11.0 / 9.5
+     - 12.2 / 10.5
+   * - DC drop, stage 1 / 2, at most 40 mV (mV)
+     - 5.2 / 3.0
+     - 6.7 / 3.8
+     - 7.5 / 4.0
+     - 4.0 / 2.3
+     - 4.7 / 2.6
+   * - CLAMP_N to CLAMPD_N, rise or fall, 50 ps to 300 ps (ps)
+     - 99 to 152
+     - 140 to 226
+     - 135 to 200
+     - 107 to 218
+     - 110 to 192
 
-The charge binds at ss_hot and the inrush at ff_cold, as the plan expects. The header leaks 24 nA at
-ss_hot and 40 nA at ff_hot asleep (125 °C), against 0.5 µA. The stage currents of this bench are
-estimates. The whole-circuit benches (wakeup, sweep, sequence) judge the header with the real
-stages.
+The charge binds at ss_hot and the inrush at ff_cold, as the plan expects. The headers leak 24 nA at
+ss_hot and 40 nA at ff_hot asleep (125 °C), against 0.5 µA.
+
+The wake-up bench (``signoff sim signoff/tda.toml wakeup --corner CORNER --samples 0``, stage 1
+extracted) prints the same figures on the whole circuit, from ``.meas`` lines of ``benches/wakeup.sp``.
+The first input edge after the clamp release is its reference. VDDV is read there and at the same input
+ten conversions later, and the droop is the fall of VDDV from the input edge within the decision (1.5 ns
+for stage 1, the whole period for stage 2). The clamp time runs from CLAMP1_N at half VDD to stage 1's
+clamp net at 90% of VDD, and its margin from there to the input edge.
+
+.. list-table:: Header in the whole circuit (stage 1 extracted, wakeup bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - VDDV charge, stage 1 / 2 (ns)
+     - 4.09 / 3.60
+     - 4.86 / 4.43
+     - 6.36 / 5.67
+     - 2.71 / 2.41
+     - 3.92 / 3.36
+   * - Inrush of both headers (mA)
+     - 9.5
+     - 8.4
+     - 5.5
+     - 16.3
+     - 10.0
+   * - VDDV below its settled value at the first input edge, stage 1 / 2 (mV)
+     - −0.04 / −1.66
+     - 0.04 / −1.77
+     - −0.09 / −0.84
+     - 0.06 / 0.07
+     - −0.11 / 0.55
+   * - Droop in the first decision, stage 1 / 2 (mV)
+     - 34.4 / 33.8
+     - 29.8 / 6.4
+     - 49.9 / 8.8
+     - 34.6 / 36.4
+     - 41.9 / 38.9
+   * - Droop in a settled decision, stage 1 / 2 (mV)
+     - 28.3 / 31.2
+     - 24.9 / 24.1
+     - 23.5 / 27.2
+     - 33.5 / 36.4
+     - 31.6 / 37.3
+   * - DC drop, stage 1 / 2 (mV)
+     - 5.3 / 3.1
+     - 5.9 / 3.6
+     - 6.1 / 3.6
+     - 4.6 / 2.6
+     - 5.7 / 3.2
+   * - Stage-1 clamp net at 90% after CLAMP1_N, margin to the input edge (ns)
+     - 0.34, 0.88
+     - 0.54, 0.49
+     - 0.46, 0.61
+     - 0.49, 0.80
+     - 0.44, 0.84
+   * - Stage-1 output of the first conversion after the release, settled (ps)
+     - 104.9, 105.1
+     - 125.0, 123.2
+     - 96.3, 96.2
+     - 111.4, 111.9
+     - 97.8, 97.9
+   * - Wake-up, EN to the first good output (ns)
+     - 13.36
+     - 13.99
+     - 14.92
+     - 12.46
+     - 13.19
+
+The first conversion after the release is the first good one at every corner. The wake-up bench counts
+its conversions from EN, and the two before the release fall while both stages are clamped, so it
+prints good_conversion = 2. Negative entries mean that VDDV is higher at the first edge than later.
+Stage 1's VDDV stands a few millivolts above VDD at each input edge, and the mean over a period gives
+the DC drop.
+
+Note that the droop in the whole circuit is above the plan's 20 mV in every settled decision. The
+stages draw their charge in peaks of about 0.1 ns (6.1 mA and 9.5 mA over the sharpest 0.1 ns in the
+same written-out run), which the gate bench spreads over 0.5 ns. The droop is common to both latches of
+a stage, and the stage-1 outputs of the first and the settled conversions agree within 1.5% at every corner, also at
+ss_hot, where the header gate is still falling at the first conversion. The gain and linearity rows
+judge its effect.
+
+With the measured loads the header sizes are unchanged. The clamp driver grew, because the drawn
+stage 1 loads its clamp net with six 6/6 µm clamp NAND2 inputs and 36 fF of wiring, and the first
+cut's driver left the first conversion after the release 26% low at ss_cold (doc/failures.rst).
 
 Offset
 ------

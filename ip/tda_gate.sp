@@ -4,9 +4,11 @@
 * finger, summed over the fingers of an nf device.
 *
 * Figures below are schematic runs of scripts/gate_bench.py ("gate bench") at
-* the five corners, with the stage loads that it assumes (0.45/0.7 mA average,
-* 2.25/3.5 mA pulses, 3/8 pF of own capacitance). Where a figure comes from
-* sizes varied one at a time around the chosen ones, it says so ("sweep").
+* the five corners, with the stage loads that it takes from the power bench at tt
+* (0.98/0.89 mA average, 2.66/3.62 mA pulses) and 3/8 pF of own capacitance.
+* Where a figure comes from sizes varied one at a time around the chosen ones
+* with the first cut's loads of 0.45/0.7 mA, it says so ("sweep"). "Wakeup
+* bench" figures are the whole circuit with stage 1 extracted.
 * The defaults are stage 1. Stage 2 passes
 *   header_fingers=315 ramp_width=6.1 kick_width=6 miller_side=20 decap_fingers=32
 * and its reasons are given beside each parameter.
@@ -29,11 +31,12 @@ XP_OFF gate wake VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=5.8 as=
 * within 5% between ss_cold and ff_hot in saturation. At ss_cold the gate
 * plateau sits near 0.4 V, where the ramp device is in triode, so VDDV rises
 * there at 0.6 times its ff_hot rate.
-* ramp_width 3/6.1: charge 6.42/6.34 ns at ss_hot, the slowest corner, and 22.4 mA
-* at mid-charge for both stages at ff_cold, the fastest (gate bench). The gate
-* is still at 0.54/0.42 V at ss_hot when the first conversion comes, 9.5 ns after
-* SLEEP falls, so that conversion sees 33/24 mV of droop (gate bench with the
-* loads moved to the clamp release).
+* ramp_width 3/6.1: charge 6.44/6.34 ns at ss_hot, the slowest corner, and an inrush of
+* 24.4 mA for both stages at ff_cold, the fastest (gate bench; 6.36/5.67 ns and 16.3 mA
+* in the wakeup bench). At the first input edge after the clamp release
+* VDDV is within 1.8 mV of its value ten conversions later at every corner, but
+* at ss_hot the gate is still falling, so stage 1's first decision sees 50 mV of
+* droop against 23 mV settled. Its output moves by 0.1% (wakeup bench).
 XN_RAMP gate wake VSS VSS sky130_fd_pr__nfet_01v8 w={ramp_width} l=1
 + ad={0.29*ramp_width} as={0.29*ramp_width} pd={2*(ramp_width+0.29)} ps={2*(ramp_width+0.29)}
 * miller_side 14/20 um (0.40/0.81 pF at tt): it loads the gate during the kick. The first cut's
@@ -69,8 +72,10 @@ XN_KICKEN kick_tail wake VSS VSS sky130_fd_pr__nfet_01v8 w={2*kick_width} l=0.15
 * at L=0.18 at ff_hot, against 12 to 25 pA/um at L=0.25 (model DC runs, 2 to 7 um
 * per finger). The width is set by the droop, not by the DC drop. A wider header
 * also turns on more steeply, which raises the inrush peak.
-* header_fingers 200/315 of 5 um: droop 15.2/15.0 mV at ss_cold, the worst corner, DC drop
-* at most 3.6/3.2 mV (ss_hot), leakage 15.6/24.6 nA at ff_hot (gate bench)
+* header_fingers 200/315 of 5 um: droop 18.1/15.6 mV at ss_cold, the worst corner, DC drop
+* at most 7.5/4.0 mV (ss_hot), leakage 15.6/24.5 nA at ff_hot (gate bench).
+* The whole circuit draws its current in sharper peaks than the bench's 0.5 ns
+* pulses: 24 to 36 mV of droop in each decision, and 6.1/3.6 mV of DC drop (wakeup bench).
 XP_HEADER VDDV gate VDD VDD sky130_fd_pr__pfet_01v8 w={5*header_fingers} l=0.25 nf={header_fingers}
 + ad={0.29*5*header_fingers} as={0.29*5*header_fingers}
 + pd={2*(5+0.29)*header_fingers} ps={2*(5+0.29)*header_fingers}
@@ -89,11 +94,14 @@ XN_DECAP VSS VDDV VSS VSS sky130_fd_pr__nfet_01v8 w={4*decap_fingers} l=4 nf={de
 + pd={2*(4+0.29)*decap_fingers} ps={2*(4+0.29)*decap_fingers}
 
 * clamp driver
-* two inverters: 169/156 ps at ss_cold and 89/83 ps at ff_cold, rise/fall, into the gate bench's four NAND2
-* inputs and 7 fF. The stage clamp nets carry more (two 6 um clamp NAND2 inputs, and in stage 2 the
-* hold gates), which the whole-circuit wakeup bench times but this bench does not model.
-XP_CLAMPA clamp_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN_CLAMPA clamp_b CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP_CLAMPB CLAMPD_N clamp_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN_CLAMPB CLAMPD_N clamp_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Stage 1's drawn clamp net carries six 6/6 um clamp NAND2 inputs and 36 fF of wiring, and
+* the first cut's 2/1 um output stage took 1.73 ns from CLAMP_N to 90% of VDD there at ss_cold.
+* The first input edge after the release then met half-open clamp gates, and stage 1 read
+* 91.5 ps against 122 ps settled (wakeup bench). 10/4 um: 0.54 ns, 0.49 ns before that edge
+* (wakeup bench), 226 ps at most at CLAMPD_N (gate bench, with each stage's clamp inputs).
+* hvt PMOS, because they sit on VDD and leak while asleep.
+XP_CLAMPA clamp_b CLAMP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN_CLAMPA clamp_b CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XP_CLAMPB CLAMPD_N clamp_b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XN_CLAMPB CLAMPD_N clamp_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends tda_gate

@@ -820,10 +820,11 @@ def draw_gate(lay, x0, y0):
     # draw the turn-off PMOS and the inverter pairs
     p_off = Mos(lay, logic_x, p_base, FINGER_WIDTH, [0.15] * 4, "p")
     pairs = {"wake": logic_x + 4.8, "go": logic_x + 9.4, "clamp_a": logic_x + 10.7, "clamp_b": logic_x + 12.0}
-    p_width = {"wake": 4.0, "go": 2.0, "clamp_a": 1.0, "clamp_b": 2.0}
-    n_width = {"wake": 2.0, "go": 3.0, "clamp_a": 0.5, "clamp_b": 1.0}
-    p_pair = {name: Mos(lay, x, p_base, p_width[name], [0.15], "p") for name, x in pairs.items()}
-    n_pair = {name: Mos(lay, x, n_base, n_width[name], [0.15], "n") for name, x in pairs.items()}
+    p_width = {"wake": 4.0, "go": 2.0, "clamp_a": 4.0, "clamp_b": 5.0}
+    n_width = {"wake": 2.0, "go": 3.0, "clamp_a": 1.5, "clamp_b": 2.0}
+    fingers = {"wake": 1, "go": 1, "clamp_a": 1, "clamp_b": 2}
+    p_pair = {name: Mos(lay, x, p_base, p_width[name], [0.15] * fingers[name], "p") for name, x in pairs.items()}
+    n_pair = {name: Mos(lay, x, n_base, n_width[name], [0.15] * fingers[name], "n") for name, x in pairs.items()}
 
     # draw the rest of the N logic
     n_ramp = Mos(lay, logic_x, n_base, 3.0, [1.0], "n")
@@ -859,7 +860,7 @@ def draw_gate(lay, x0, y0):
         raise ValueError("gap tracks overlap the N logic")
 
     # take the PMOS sources up to the top rail and the turn-off drains down to the gate strap
-    for mos, indices in [(p_off, [0, 2, 4])] + [(p_pair[name], [0]) for name in pairs]:
+    for mos, indices in [(p_off, [0, 2, 4])] + [(p_pair[name], [0, 2][:fingers[name]]) for name in pairs]:
         for index in indices:
             x = mos.sd[index]
             column_contacts(lay, x, mos.y, mos.top)
@@ -883,15 +884,16 @@ def draw_gate(lay, x0, y0):
     pair_gate_y = {"wake": sleep_y, "go": sense_y, "clamp_a": sense_y, "clamp_b": go_y}
     for name in pairs:
         n, p = n_pair[name], p_pair[name]
-        lay.box("poly", n.gate[0] - 0.075, n.top, n.gate[0] + 0.075, p.y)
+        finger_poly(lay, n, n.top, p.y)
         x, y = n.sd[0], pair_gate_y[name]
-        lay.box("poly", x, y - 0.075, n.gate[0], y + 0.075)
+        lay.box("poly", x, y - 0.075, n.gate[-1] + 0.075, y + 0.075)
         gate_contact(lay, x, y)
         # join the drains across the gap on li
         lay.box("li", n.sd[1] - CONTACT / 2, n.top - 0.3, n.sd[1] + CONTACT / 2, p.y + 0.3)
 
     # take the NMOS sources down to the middle tap
-    for mos, index in [(n_ramp, 1), (n_kicken, 1), (n_reset, 1), (n_sink, 1)] + [(n_pair[name], 0) for name in pairs]:
+    n_sources = [(n_pair[name], index) for name in pairs for index in [0, 2][:fingers[name]]]
+    for mos, index in [(n_ramp, 1), (n_kicken, 1), (n_reset, 1), (n_sink, 1)] + n_sources:
         x = mos.sd[index]
         lay.box("li", x - CONTACT / 2, middle_tap + 0.12, x + CONTACT / 2, mos.y + 0.3)
 

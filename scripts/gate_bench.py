@@ -30,11 +30,15 @@ SIZES = ("header_fingers", "ramp_width", "kick_width", "miller_side", "decap_fin
 # .param NAME1 and NAME2 for a stage's value and .param NAME for a shared one; the
 # timeline of the transient, its levels and the leakage run's length are the decks' own.
 
-# Stage loads, which exist in this bench only. They are estimates for the resized
-# stages (2.1 mW at tt for both), and each pulse is five times its stage's average.
+# Stage loads, which exist in this bench only. The average is each stage's mean supply
+# current in the power bench at tt (signoff sim signoff/tda.toml power --corner tt, stage 1
+# extracted), and average plus pulse is the largest mean over 0.5 ns of that stage's
+# current in the same deck at tt, written out with wrdata (3.64 and 4.51 mA). The pulses
+# come on top of the average, so the mean here is above the measured one, which errs on
+# the side of droop.
 LOADS = {
-    1: {"own_cap": 3e-12, "average": 0.45e-3, "pulse": 2.25e-3},
-    2: {"own_cap": 8e-12, "average": 0.7e-3, "pulse": 3.5e-3},
+    1: {"own_cap": 3e-12, "average": 0.98e-3, "pulse": 2.66e-3},
+    2: {"own_cap": 8e-12, "average": 0.89e-3, "pulse": 3.62e-3},
 }
 
 # Leakage run: the bleed that takes each VDDV down, and the settling that the read waits for
@@ -700,7 +704,7 @@ def selftest():
         assert both[1] == defaults and both[2]["kick_width"] == 7 and both[2]["header_fingers"] == 100, both
         params = params_text(both)
         assert ".param header_fingers1=100.0 ramp_width1=2.0 kick_width1=5.0 miller_side1=10.0" in params, params
-        assert "kick_width2=7.0 " in params and ".param own_cap2=8e-12 average2=0.0007 pulse2=0.0035\n" in params
+        assert "kick_width2=7.0 " in params and ".param own_cap2=8e-12 average2=0.00089 pulse2=0.00362\n" in params
         assert ".param bleed_ohms=100000.0\n" in params and "cap_points=3\n" in params, params
         gate.write_text(".subckt tda_gate VDD VSS SLEEP CLAMP_N VDDV CLAMPD_N header_fingers=100\n.ends\n")
         expect_error(gate_defaults, gate)

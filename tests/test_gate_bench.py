@@ -54,7 +54,7 @@ def test_run_folder_carries_each_stage_sizes(tmp_path):
     params = (tmp_path / "gate_params.spice").read_text()
     assert ".param header_fingers1=1.0 ramp_width1=1.0" in params
     assert ".param header_fingers2=2.0 ramp_width2=2.0" in params
-    assert ".param own_cap1=3e-12 average1=0.00045 pulse1=0.00225" in params
+    assert ".param own_cap1=3e-12 average1=0.00098 pulse1=0.00266" in params
     header = (tmp_path / "header.spice").read_text()
     assert ".temp 125" in header and ".param vdd=1.62" in header
     cells = (tmp_path / "cells.spice").read_text().split()
