@@ -553,3 +553,42 @@ the gate bench against four standard-cell NAND2 inputs and 7 fF, while the drawn
 the net to 90% in 0.54 ns and 0.49 ns before the input edge at ss_cold. The first conversion after the
 release is now good at every corner (``signoff sim signoff/tda.toml wakeup``, stage 1 extracted), and the
 gate bench loads each driver with its own stage's clamp inputs.
+
+The stronger driver also holds the clamp net during conversions. With the first cut's driver it moved by
+about ±0.12 V at each input edge at ss_cold, through the clamp NAND2 gates and the net's coupling to IN_P
+and IN_N. Holding it raised the gain and the ff_cold linearity a little (``signoff sim signoff/tda.toml
+sweep``, stage 1 extracted, the first cut's driver run on a checkout of the previous commit):
+
+.. list-table:: Sweep with the first cut's and the new clamp driver
+   :header-rows: 1
+
+   * - Corner
+     - Gain, first cut / new
+     - Linearity, first cut / new (%)
+     - Stage-2 margin, first cut / new (ns)
+   * - ss_cold
+     - 15.85 / 15.97
+     - 3.27 / 3.33
+     - 0.381 / 0.382
+   * - ss_hot
+     - 16.73 / 16.89
+     - 1.46 / 1.43
+     - 0.275 / 0.272
+   * - ff_cold
+     - 16.55 / 16.57
+     - 7.299 / 7.325
+     - 0.815 / 0.815
+
+The ff_cold linearity is now 0.025 points above the 7.3% that the design review holds it to, which is
+recorded here as unmet.
+
+Header droop read low by the gate bench
+---------------------------------------
+
+With the stage loads taken from the power bench (0.98 mA and 0.89 mA at tt, and the largest mean over
+0.5 ns of each stage's current as its pulse), the gate bench gives at most 18.1 mV of droop, within the
+plan's 20 mV. The whole circuit reads 24 mV to 37 mV in every settled decision and 50 mV in stage 1's
+first decision at ss_hot, where the header gate is still falling (wake-up bench, stage 1 extracted). The
+stages draw their charge in peaks of about 0.1 ns, which the bench's 0.5 ns pulses spread out. The droop
+is common to both latches of a stage and moves the first stage-1 output against the settled one by at
+most 1.5%, so the header sizes were kept, and the wake-up deck now prints the droop of each corner.
