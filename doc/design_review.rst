@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was built, by working concrete cases
 through it. The table keeps each finding with its failing case, severity, fix and the bench, row or test
 that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan, and
-R13 to R23 from the review of the first transistor-level cut, and R24 from the review of what CI costs.
+R13 to R23 from the review of the first transistor-level cut, R24 from the review of what CI costs, and R25 to
+R30 from the review of the power, the drawn stage 1 and the offset at corners.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +198,51 @@ R13 to R23 from the review of the first transistor-level cut, and R24 from the r
        bisection takes ten steps. Every figure stays within a tenth of its distance to its limit.
      - .ci/run's closing line; ``make bench-cost`` and the cost and before-and-after tables in doc/sizing.rst
        (Simulation cost)
+   * - R25
+     - Power at tt 3.40 mW against 2.5 mW: stage 1 1.77, stage 2 1.60, sequencer 0.03. At a given node
+       delay σ(Vth)² times a static gate's energy is fixed, so stage 1's gates cannot shrink without
+       raising its offset, and the earlier attempts changed only stage 2's MIMs.
+     - serious
+     - Budget 2.3 mW at tt (stage 1 1.45, stage 2 0.8, the rest 0.05). Stage 2 takes τ2 and T_off2 from a
+       lower g_m (1.2 µm channels on the deciding latch NMOS and the delay NMOS), its static gates and
+       resets shrink, and every attempt is recorded with its breakdown. The row stays pending with its
+       best figure (doc/failures.rst, Power within 2.5 mW).
+     - power row (pending); ``make power`` (power per block) and ``make energy`` (C VDD² per group of
+       cells, doc/energy.rst); both offset rows
+   * - R26
+     - Stage 1's latches carried no MIM, although the specification names MIM-loaded NAND latches in each
+       stage. Two 1 µm halves per node raise τ1 and G1 by about 5% and the ff_cold linearity to about 7.7%.
+     - serious
+     - Every latch node of both stages carries a cap_mim_m3_1. In stage 1 it is 1 µm in each half, drawn
+       over the latch row, and the long path's MIM grew from 2.7 µm to 3.1 µm to hold G1 (4.84 at tt).
+       The plan no longer claims that the latch MIMs cancel the capacitor corner in stage 1.
+     - LVS of the drawn stage 1 against ip/tda_half.sp with its MIMs (signoff run signoff/tda_stage1.toml);
+       sweep at five corners; make layout-report
+   * - R27
+     - The first conversion after the clamp release read 26% low at ss_cold, so the wake-up figure came from
+       a later conversion. The headers were sized for estimated stage currents of about half the measured.
+     - moderate
+     - The wake-up deck measures VDDV at the first input edge after the release against the settled edge
+       (within 1.8 mV at ss_cold and ss_hot), so the header was not the cause. The clamp driver was, sized for
+       standard-cell loads where the drawn stage 1 has six 6 µm NAND2 gates and 36 fF of wiring. It is now
+       10/4 µm, and the gate bench takes the measured currents.
+     - wakeup at every corner (the first conversion after the release is good, doc/failures.rst); make
+       gate with the measured currents (inrush 24.4 mA at ff_cold)
+   * - R28
+     - The stage-2 busy time was 3.71 ns at ss_hot against 3.6 ns, and a stage-2 change that slows its
+       decision by 11% uses up the margin.
+     - minor
+     - The stage-2 timing margin at ss_hot stays at 0.25 ns or more through every power attempt.
+     - sweep at ss_hot (stage2_margin_ns); recovery at every corner
+   * - R29
+     - Linearity under mismatch at fast, cold crossings reached 9.78% against 7.48% without mismatch.
+     - moderate
+     - The nominal linearity at ff_cold stays at 7.3% or lower through every later change.
+     - linearity row at ff_cold
+   * - R30
+     - Offset sigma at ss_cold was 2.64 ps (30 samples) against 1.49 ps at tt, where the row is judged.
+     - serious
+     - ``make offset-corners`` measures the offset sigma at ss_cold with 30 samples outside CI, its figures
+       are recorded before and after every change in doc/sizing.rst and given in the datasheet, and no change
+       may raise it. The aim is 2 ps at every corner.
+     - make offset-corners (doc/sizing.rst, Power); offset row at tt

@@ -18,18 +18,20 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 * input holds: set by the stage-1 edges, released together once both outputs are high
 xhold IN_P IN_N decideda decidedb clamp hp hn rstp rstn vddv VSS tda_hold
 
-* offset delay lines: T_off2 356 ps at tt and 231 ps at ff_cold, where stage 1's full-scale
-* output is 108 ps, so stage 2 sees at most 0.47 T_off2 (scripts/characterize.py). The delay
-* NMOS is the latch's 2/0.6 um feedback device, and the 16 um reset PMOS brings the long fall
-* nodes back within 0.5% of VDDV before the next edge at ss_hot.
-xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=5.2 wrs=2 wrl=16 wn=2 l=0.6 wd=14.3 ld=0.6
+* offset delay lines: T_off2 from a lower g_m rather than capacitance, so the delay NMOS is the
+* latch's 2/1.2 um feedback device and 2 tau2 / T_off2 tracks; the 4.0 um MIM and 7.15 um gate
+* load are what is left of 5.2 um and 14.3 um at 0.6 um channels. Clamp gates, AND2s and path
+* inverters are half of stage 1's, since their offset is referred through G1. The 10 um reset
+* PMOS brings the long fall nodes back within 0.5% of VDDV before the next edge at ss_hot.
+xdelay hp hn rstp rstn clamp sa ra sb rb cp cn vddv VSS tda_delay mim=4.0 wrs=2 wrl=10 wn=2 l=1.2 wd=7.15 ld=0.6 wa=2 wc=3 wi=1 wo=1
 
-* latches: the 8.5 um MIM sets tau2 to 719 ps and the total gain to 15.3 at tt on the sweep;
-* the early resets start the recharge from the hold's release
-xlatcha sa ra qa qba vddv VSS tda_latch mim=8.5 ws=6
-xlatchb sb rb qb qbb vddv VSS tda_latch mim=8.5 ws=6
-xreseta qa qba rstp rstn vddv tda_latch_reset w=16
-xresetb qb qbb rstn rstp vddv tda_latch_reset w=16
+* latches: tau2 from 1.2 um deciding NMOS and a 5.0 um MIM, where 0.6 um needed 8.5 um; total
+* gain 15.3 at tt on the sweep. The 10 um early resets recharge the smaller nodes from the
+* hold's release within the recovery budget at ss_hot
+xlatcha sa ra qa qba vddv VSS tda_latch mim=5.0 ws=3 lfb=1.2
+xlatchb sb rb qb qbb vddv VSS tda_latch mim=5.0 ws=3 lfb=1.2
+xreseta qa qba rstp rstn vddv tda_latch_reset w=10
+xresetb qb qbb rstn rstp vddv tda_latch_reset w=10
 
 * metastability filters and output drivers
 xxora qa qba OUT_P decideda vddv VSS tda_xor
