@@ -4,6 +4,7 @@
 import argparse
 import csv
 import dataclasses
+import json
 import math
 import pathlib
 import re
@@ -73,6 +74,15 @@ CLAMP_BLOCK = "tda_delay"
 HALF_BLOCK = "tda_half"
 HALF_GROUPS = {"tda_nand2": "clamps", "tda_latch_core": "latches", "tda_xor": "filters"}
 CLAMP_PORT = "clamp_n"
+
+# Dummy halves of stage 1: a half with its input on ground is a dummy. Its clamp gate then holds its
+# early tap low, so both latch inputs stay low whatever the other ports carry.
+DUMMY = "dummy half"
+DUMMY_REASON = "dummy halves of stage 1, static because their inputs (IN and LONG_OTHER) are held at ground"
+DUMMY_INPUTS = ("in", "long_other")
+DUMMY_OUTPUTS = ("long", "q", "qb", "out")
+# largest swing of a dummy node after the first input edge, in VDD
+DUMMY_SWING = 0.05
 
 # Offset budgets (ps) and the groups each one covers
 BUDGETS = (
@@ -422,6 +432,7 @@ class Design:
     skipped: list
     nets: list
     net_groups: dict
+    quiet: list = dataclasses.field(default_factory=list)
 
 
 def stage_group(device, stage, library):
@@ -432,9 +443,7 @@ def stage_group(device, stage, library):
     if block.cell in SKIPPED_BLOCKS:
         return None
     if block.cell == HALF_BLOCK:
-        # stage 1 is drawn in halves: the part of the half gives the group, and a dummy
-        # half, whose input is held at ground, is static
-        if block.ports[0] == block.ports[-1]:
+        if block.ports[library[HALF_BLOCK].ports.index("in")] == "0":
             return None
         part = device.chain[2].cell if len(device.chain) > 3 else ""
         return f"{stage} {HALF_GROUPS.get(part, 'delay paths')}"
@@ -448,8 +457,91 @@ def stage_group(device, stage, library):
     return f"{stage} {BLOCK_GROUPS.get(block.cell, block.cell.removeprefix('tda_'))}"
 
 
+def skip_reason(device):
+    """Reason for leaving a skipped device out, one per kind of static block."""
+    block = device.chain[1]
+    if block.cell == HALF_BLOCK:
+        return DUMMY, DUMMY_REASON
+    if block.cell in SKIPPED_BLOCKS:
+        return block.cell, SKIPPED_BLOCKS[block.cell]
+    raise NetlistError(f"{device.path}: skipped in {block.cell}, which has no reason")
+
+
+def skipped_text(skipped):
+    """One sentence that counts the skipped devices and gives each block's reason."""
+    kinds = {}
+    for device in skipped:
+        kinds.setdefault(skip_reason(device), set()).add(device.chain[1].name)
+    parts = []
+    for (kind, reason), paths in kinds.items():
+        count = sum(1 for device in skipped if skip_reason(device)[0] == kind)
+        noun = "devices in" if kind == DUMMY else f"devices of {kind} in"
+        parts.append(f"{count} {noun} {', '.join(sorted(paths))}, the {reason}")
+    return f"Skipped: {'; '.join(parts)}." if parts else "Skipped: no device."
+
+
+def check_dummies(library, skipped, connections, devices):
+    """Each dummy half must have both inputs on ground and drive no studied device."""
+    ports = library[HALF_BLOCK].ports
+    halves = {device.chain[1].name: device.chain[1] for device in skipped if device.chain[1].cell == HALF_BLOCK}
+    quiet = []
+    for path, level in sorted(halves.items()):
+        for port in DUMMY_INPUTS:
+            name = level.ports[ports.index(port)]
+            if name != "0":
+                raise NetlistError(f"dummy half {path}: {port.upper()} is on {name}, not on ground")
+        for port in DUMMY_OUTPUTS:
+            name = level.ports[ports.index(port)]
+            if name == "0":
+                raise NetlistError(f"dummy half {path}: {port.upper()} is on ground")
+            touched = [devices[index].path for index, _ in connections.get(name, []) if devices[index].group]
+            if touched:
+                raise NetlistError(f"dummy half {path}: {port.upper()} ({name}) reaches {touched[0]}")
+            quiet.append(name)
+    return quiet
+
+
 def format_value(value):
     return f"{value:.6g}"
+
+
+def sort_devices(library, stages):
+    """Flatten the stages and sort their devices into groups, their nets into studied and static ones."""
+    devices, skipped, connections = [], [], {}
+    for stage in stages:
+        found = flatten(library, stage["cell"], stage["path"], tuple(stage["nets"]), stage["params"])
+        offset = len(devices)
+        for device in found["devices"]:
+            group = stage_group(device, stage["name"], library)
+            if group is None:
+                skipped.append(device)
+            else:
+                device.group = group
+            devices.append(device)
+        for name, touches in found["nets"].items():
+            connections.setdefault(name, []).extend((index + offset, terminal) for index, terminal in touches)
+
+    # Check the dummies before their ports are taken as static, because a live net on a dummy's
+    # port would otherwise drop out of the study.
+    quiet = check_dummies(library, skipped, connections, devices)
+
+    # Keep every net that a studied device touches, less supplies and the ports of skipped blocks
+    static = {"0", "vdd"}
+    for device in skipped:
+        static.update(device.chain[1].ports)
+    nets, net_groups = [], {}
+    for name, touches in connections.items():
+        live = [(devices[index], terminal) for index, terminal in touches if devices[index].group]
+        if name in static or not live:
+            continue
+        drivers = [device for device, terminal in live if device.mos and terminal in (0, 2)]
+        net_groups[name] = (drivers or [device for device, _ in live])[0].group
+        nets.append(name)
+    studied = [device for device in devices if device.group]
+    for device in studied:
+        if device.type == MIM_TYPE and not any(name in net_groups for name in device.nets):
+            raise NetlistError(f"{device.path}: no studied net on the MIM")
+    return studied, skipped, nets, net_groups, quiet
 
 
 def read_design():
@@ -510,38 +602,8 @@ def read_design():
                             for name, value in element.params.items())
         lines.append(f"{element.name} {drain} 0 {source} {bulk} {element.cell} {settings}")
 
-    # Flatten both stages and sort their devices into groups
-    devices, skipped, connections = [], [], {}
-    for stage in stages:
-        found = flatten(library, stage["cell"], stage["path"], tuple(stage["nets"]), stage["params"])
-        offset = len(devices)
-        for device in found["devices"]:
-            group = stage_group(device, stage["name"], library)
-            if group is None:
-                skipped.append(device)
-            else:
-                device.group = group
-            devices.append(device)
-        for name, touches in found["nets"].items():
-            connections.setdefault(name, []).extend((index + offset, terminal) for index, terminal in touches)
-
-    # Keep every net that a studied device touches, less supplies and the ports of skipped blocks
-    static = {"0", "vdd"}
-    for device in skipped:
-        static.update(device.chain[1].ports)
-    nets, net_groups = [], {}
-    for name, touches in connections.items():
-        live = [(devices[index], terminal) for index, terminal in touches if devices[index].group]
-        if name in static or not live:
-            continue
-        drivers = [device for device, terminal in live if device.mos and terminal in (0, 2)]
-        net_groups[name] = (drivers or [device for device, _ in live])[0].group
-        nets.append(name)
-    studied = [device for device in devices if device.group]
-    for device in studied:
-        if device.type == MIM_TYPE and not any(name in net_groups for name in device.nets):
-            raise NetlistError(f"{device.path}: no studied net on the MIM")
-    return Design(lines, stages, studied, skipped, nets, net_groups)
+    studied, skipped, nets, net_groups, quiet = sort_devices(library, stages)
+    return Design(lines, stages, studied, skipped, nets, net_groups, quiet)
 
 
 # Kit mismatch
@@ -697,7 +759,7 @@ def deck(design, corner, step_ps, jobs):
     vdd = corners.corners()[corner]["vdd"]
     shifts = conversions()
     probes = "\n".join(f"cprobe{index} {name} 0 {IDLE_CAP:g}" for index, name in enumerate(design.nets))
-    saved = " ".join(f"v({name})" for name in PROBES)
+    saved = " ".join(f"v({name})" for name in PROBES + tuple(design.quiet))
 
     # Write one run per job. The original delvto is kept in the const plot, which destroy all leaves, and
     # every perturbed parameter is echoed back, so that an alter that missed fails its run.
@@ -758,7 +820,7 @@ cloadn out_n 0 {LOAD_CAP}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save {" ".join(PROBES)}
+save {" ".join(PROBES + tuple(design.quiet))}
 {chr(10).join(control)}
 .endc
 .end
@@ -794,7 +856,7 @@ def run_part(design, corner, step_ps, jobs, folder, label, lock):
                 except ValueError:
                     checks[(number, step)] = math.nan
                 continue
-            settle(job, number, checks, folder, vdd)
+            settle(job, number, checks, folder, vdd, design.quiet)
             where = f"{label} run {number + 1}/{len(jobs)} {job.label}"
             with lock:
                 if job.error:
@@ -815,7 +877,17 @@ def run_part(design, corner, step_ps, jobs, folder, label, lock):
             job.error = f"no run (see {folder}/sensitivity.log)"
 
 
-def settle(job, number, checks, folder, vdd):
+def check_quiet(path, vdd, quiet):
+    """Largest swing of the dummy halves' nodes from the first input edge on, which must stay small."""
+    waves = waveform.read(path, MeasureError, columns=[f"v({name})" for name in quiet], merge_repeats=True)
+    after = waves["time"] >= FIRST_EDGE
+    for name in quiet:
+        values = waves[f"v({name})"][after]
+        if np.ptp(values) > DUMMY_SWING * vdd:
+            raise MeasureError(f"dummy node {name} swings {1000 * np.ptp(values):.0f} mV, so the dummy is not static")
+
+
+def settle(job, number, checks, folder, vdd, quiet=()):
     """Check that the perturbation was applied and undone, then measure the run."""
     if job.kind == "device":
         original = checks.get((number, "original"), math.nan)
@@ -833,6 +905,8 @@ def settle(job, number, checks, folder, vdd):
             return
     try:
         job.gain, job.value = measure(folder / f"run{number}.dat", vdd)
+        if job.kind == "baseline" and quiet:
+            check_quiet(folder / f"run{number}.dat", vdd, quiet)
     except MeasureError as error:
         job.error = str(error)
 
@@ -938,12 +1012,60 @@ def number(value, spec):
     return "" if isinstance(value, float) and math.isnan(value) else format(value, spec)
 
 
+SUMMARY_KEYS = ("corner", "run", "skipped", "step", "cpu")
 CSV_COLUMNS = ("name", "kind", "type", "w_um", "l_um", "nf", "sigma", "sigma_unit", "sensitivity",
                "sensitivity_unit", "offset_sigma_ps", "group")
 
 
-def write_outputs(out, rows, summary):
+def read_rows(path):
+    """Rows of a sensitivity.csv written by an earlier run."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        records = list(csv.reader(handle))
+    if not records or tuple(records[0]) != CSV_COLUMNS:
+        raise NetlistError(f"{path}:1: header is not {','.join(CSV_COLUMNS)}")
+
+    def real(text, where):
+        try:
+            return float(text) if text else math.nan
+        except ValueError:
+            raise NetlistError(f"{where}: unparsed number {text!r}") from None
+
+    rows = []
+    for number, record in enumerate(records[1:], start=2):
+        where = f"{path.name}:{number}"
+        if len(record) != len(CSV_COLUMNS):
+            raise NetlistError(f"{where}: {len(record)} fields, {len(CSV_COLUMNS)} expected")
+        name, kind, kind_type, w, l, nf, sigma, sigma_unit, sensitivity, unit, contribution, group = record
+        if kind not in ("device", "net") or not group:
+            raise NetlistError(f"{where}: unparsed row {','.join(record)[:60]!r}")
+        row = Row(name, kind, kind_type, real(w, where), real(l, where), int(nf or 0), real(sigma, where), sigma_unit,
+                  real(sensitivity, where), unit, real(contribution, where), group)
+        if kind == "device" and not (math.isfinite(row.contribution) and math.isfinite(row.sensitivity)):
+            raise NetlistError(f"{where}: device {name} without its sensitivity and offset sigma")
+        rows.append(row)
+    if not any(row.kind == "device" for row in rows):
+        raise NetlistError(f"{path}: no device rows")
+    return rows
+
+
+def ratio_table(rows, other_rows):
+    """Offset sigma of each group against the same group of another corner's run."""
+    other = {name: rss for name, _, rss, _ in group_table(other_rows)}
+    missing = [name for name, _, _, _ in group_table(rows) if name not in other]
+    if missing:
+        raise NetlistError(f"group {missing[0]} is not in the other run")
+    table = [(name, rss, other[name], rss / other[name]) for name, _, rss, _ in group_table(rows)]
+    total, other_total = budget_table(rows)[-1][1], budget_table(other_rows)[-1][1]
+    table.append(("total", total, other_total, total / other_total))
+    return table
+
+
+def write_outputs(out, rows, summary, against=None):
     out.mkdir(parents=True, exist_ok=True)
+    (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     with open(out / "sensitivity.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(CSV_COLUMNS)
@@ -958,7 +1080,7 @@ def write_outputs(out, rows, summary):
             writer.writerow((name, count, f"{rss:.4g}", largest.name))
         total = budget_table(rows)[-1][1]
         writer.writerow(("total", sum(1 for row in rows if row.kind == "device"), f"{total:.4g}", ""))
-    (out / "table.rst").write_text(rst(rows, summary))
+    (out / "table.rst").write_text(rst(rows, summary, against))
     progress(f"wrote {out / 'sensitivity.csv'}, {out / 'groups.csv'} and {out / 'table.rst'}")
 
 
@@ -987,7 +1109,7 @@ def size_table(rows):
     return sorted(table, key=lambda entry: -entry[4])
 
 
-def rst(rows, summary):
+def rst(rows, summary, against=None):
     run = summary["run"]
     title = f"Offset sensitivity at {summary['corner']}"
     text = [title, "~" * len(title), "",
@@ -999,6 +1121,12 @@ def rst(rows, summary):
     text.append(rst_table("Offset sigma per group (ps)", ["Group", "Devices", "Offset sigma", "Largest"], body))
     body = [[name, f"{rss:.3f}", f"{budget:g}"] for name, rss, budget in budget_table(rows)]
     text.append(rst_table("Offset sigma against the budgets (ps)", ["Budget", "Offset sigma", "Budget"], body))
+    if against is not None:
+        other, other_rows = against
+        body = [[name, f"{rss:.3f}", f"{other_rss:.3f}", f"{ratio:.2f}"]
+                for name, rss, other_rss, ratio in ratio_table(rows, other_rows)]
+        text.append(rst_table(f"Offset sigma per group at {summary['corner']} against {other} (ps)",
+                              ["Group", summary["corner"], other, "Ratio"], body))
     largest = sorted((row for row in rows if row.kind == "device"), key=lambda row: -row.contribution)[:10]
     body = [[row.name, row.type, f"{row.w:g}/{row.l:g}", f"{row.sigma:.3g} {row.sigma_unit}",
              f"{row.sensitivity:+.3f} {row.sensitivity_unit}", f"{row.contribution:.3f}"] for row in largest]
@@ -1073,11 +1201,35 @@ def main(argv=None):
     parser.add_argument("--list", action="store_true", help="print the devices and nets of the study and stop")
     parser.add_argument("--fine-step", type=float, default=FINE_STEP_PS, metavar="PS",
                         help=f"finer step of the step check (default {FINE_STEP_PS:g})")
+    parser.add_argument("--against", metavar="CORNER", choices=sorted(corners.corners()),
+                        help="add the ratio of each group to that corner's run in the same --out folder")
+    parser.add_argument("--render", action="store_true",
+                        help="write the tables again from this corner's saved results, without ngspice")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
     out = pathlib.Path(arguments.out) / corner
     runs = pathlib.Path(arguments.runs or out / "runs")
-    for old in ("sensitivity.csv", "groups.csv", "table.rst"):
+    against = None
+    if arguments.against:
+        against = (arguments.against, read_rows(pathlib.Path(arguments.out) / arguments.against / "sensitivity.csv"))
+
+    # Render the saved results again
+    if arguments.render:
+        rows = read_rows(out / "sensitivity.csv")
+        try:
+            summary = json.loads((out / "summary.json").read_text())
+        except (OSError, ValueError) as error:
+            raise NetlistError(f"{out / 'summary.json'}: {error}") from None
+        missing = [key for key in SUMMARY_KEYS if not isinstance(summary.get(key), str)]
+        if missing:
+            raise NetlistError(f"{out / 'summary.json'}: no {', '.join(missing)}")
+        if summary["corner"] != corner:
+            raise NetlistError(f"{out / 'summary.json'} is of corner {summary['corner']}, not {corner}")
+        write_outputs(out, rows, summary, against)
+        print_summary(rows)
+        return 0
+
+    for old in ("sensitivity.csv", "groups.csv", "table.rst", "summary.json"):
         (out / old).unlink(missing_ok=True)
     started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -1092,10 +1244,7 @@ def main(argv=None):
     mos = sum(1 for device in design.devices if device.mos)
     progress(f"{mos} MOSFETs, {len(design.devices) - mos} MIMs and {len(design.nets)} nets in "
              f"{', '.join(stage['path'] for stage in design.stages)}")
-    paths = sorted({device.chain[1].name for device in design.skipped})
-    reasons = sorted({SKIPPED_BLOCKS[device.chain[1].cell] for device in design.skipped})
-    skipped = (f"Skipped: {len(design.skipped)} devices of tda_gate in {', '.join(paths)}, the "
-               f"{'; '.join(reasons)}.")
+    skipped = skipped_text(design.skipped)
     progress(skipped)
     if arguments.list:
         for device in design.devices:
@@ -1138,7 +1287,7 @@ def main(argv=None):
     summary = {"corner": corner, "skipped": skipped, "step": step_text, "cpu": cpu_text,
                "run": f"schematic, corner {corner}, tran {STEP_PS:g}p, baseline offset {reference:+.4f} ps, "
                       f"gain {parts[0][0].gain:.2f}"}
-    write_outputs(out, rows, summary)
+    write_outputs(out, rows, summary, against)
     print_summary(rows)
     print()
     print(skipped)

@@ -258,3 +258,166 @@ def test_design_of_the_stages():
     assert not {"0", "vdd"} & set(design.nets)
     assert not any(name.endswith((".vddv", ".clamp")) for name in design.nets)
     assert all(device.group for device in design.devices)
+
+    # every device of the four live halves is studied, of the two dummies none
+    library = sensitivity.read_netlist(sensitivity.STAGE_FILES[0])
+    half = sensitivity.flatten(library, "tda_half", "xh", tuple(library["tda_half"].ports), {})["devices"]
+    stage1 = [device for device in design.devices if device.path.startswith("xs1.x") and device.chain[1].cell == "tda_half"]
+    assert len(stage1) == 4 * len(half)
+    assert sum(1 for device in design.skipped if device.chain[1].cell == "tda_half") == 2 * len(half)
+    assert len(design.quiet) == 8 and all(name.startswith(("xs1.xd1_", "xs1.xd2_")) for name in design.quiet)
+    assert "dummy halves of stage 1" in sensitivity.skipped_text(design.skipped)
+
+
+# Halves and dummy halves
+
+def case_stage(cell):
+    library = sensitivity.read_netlist(CASES / "sensitivity_halves.sp")
+    stage = {"name": "stage 1", "path": "xs1", "cell": cell, "nets": ["in_p", "in_n", "out_p", "out_n", "vdd", "0"],
+             "params": {}}
+    return sensitivity.sort_devices(library, [stage])
+
+
+def test_halves_grouped_by_cell():
+    studied, skipped, nets, net_groups, quiet = case_stage("case_stage")
+    counts = {}
+    for device in studied:
+        counts[device.group] = counts.get(device.group, 0) + 1
+    assert counts == {"stage 1 clamps": 6, "stage 1 delay paths": 4, "stage 1 latches": 4, "stage 1 filters": 2}
+    assert len(skipped) == 16
+    assert {device.chain[1].name for device in skipped} == {"xs1.xd1", "xs1.xd2"}
+    assert quiet == ["xs1.d1_long", "xs1.d1_q", "xs1.d1_qb", "xs1.d1_out",
+                     "xs1.d2_long", "xs1.d2_q", "xs1.d2_qb", "xs1.d2_out"]
+    assert net_groups["xs1.ln"] == "stage 1 delay paths"
+    assert net_groups["xs1.qa"] == "stage 1 latches"
+    assert not {"0", "vdd", "xs1.clamp"} & set(nets)
+
+
+def test_skipped_text_counts_each_reason():
+    _, skipped, _, _, _ = case_stage("case_stage")
+    text = sensitivity.skipped_text(skipped)
+    assert text.startswith("Skipped: 16 devices in xs1.xd1, xs1.xd2, the dummy halves of stage 1")
+    assert text.endswith("held at ground.")
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("case_stage_live_other", "LONG_OTHER is on xs1.ln"),
+    ("case_stage_shared_out", r"OUT \(out_p\) reaches xs1.xa.xfilter.xn"),
+])
+def test_dummy_that_is_not_static_fails(cell, message):
+    with pytest.raises(sensitivity.NetlistError, match=message):
+        case_stage(cell)
+
+
+def write_quiet(path, swing):
+    time = np.arange(0, 4 * NS, STEP)
+    moving = np.where(time > sensitivity.FIRST_EDGE + NS, swing, 0.0)
+    lines = ["time v(xs1.d1_q) v(xs1.d1_out)"]
+    lines += [f"{instant:.9e} {VDD:.6f} {value:.6f}" for instant, value in zip(time, moving)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_quiet_dummy_passes(tmp_path):
+    sensitivity.check_quiet(write_quiet(tmp_path / "run0.dat", 0.03), VDD, ["xs1.d1_q", "xs1.d1_out"])
+
+
+def test_switching_dummy_fails(tmp_path):
+    with pytest.raises(sensitivity.MeasureError, match="xs1.d1_out swings 900 mV"):
+        sensitivity.check_quiet(write_quiet(tmp_path / "run0.dat", VDD / 2), VDD, ["xs1.d1_q", "xs1.d1_out"])
+
+
+def test_dummy_node_missing_from_the_run_fails(tmp_path):
+    with pytest.raises(sensitivity.MeasureError, match="missing column"):
+        sensitivity.check_quiet(write_quiet(tmp_path / "run0.dat", 0.0), VDD, ["xs1.d2_q"])
+
+
+# Tables written again from saved results
+
+def rows_of(contributions):
+    rows = []
+    for group, values in contributions.items():
+        for index, value in enumerate(values):
+            rows.append(sensitivity.Row(f"x{group[:7].replace(' ', '')}.x{index}", "device", "nfet_01v8_lvt", 2.0, 0.6,
+                                        1, 4.98, "mV", value / 0.498, "ps/10mV", value, group))
+    rows.append(sensitivity.Row("xs1.qa", "net", "", math.nan, math.nan, 0, math.nan, "", 0.039, "ps/fF", math.nan,
+                                "stage 1 latches"))
+    return rows
+
+
+def saved_run(out, corner, contributions):
+    summary = {"corner": corner, "run": f"schematic, corner {corner}", "skipped": "Skipped: no device.",
+               "step": "Step check: none.", "cpu": "ngspice CPU time 0 s."}
+    sensitivity.write_outputs(out / corner, rows_of(contributions), summary)
+
+
+def test_rows_read_back_as_written(tmp_path):
+    saved_run(tmp_path, "tt", {"stage 1 latches": [0.3, 0.4], "stage 2 latches": [1.2]})
+    rows = sensitivity.read_rows(tmp_path / "tt" / "sensitivity.csv")
+    assert [row.kind for row in rows] == ["device", "device", "device", "net"]
+    assert rows[1].contribution == pytest.approx(0.4)
+    assert rows[1].sensitivity == pytest.approx(0.4 / 0.498, rel=1e-4)
+    assert math.isnan(rows[3].w)
+
+
+def test_ratio_of_each_group_in_both_orders(tmp_path):
+    slow = rows_of({"stage 1 latches": [0.6, 0.8], "stage 2 latches": [1.2]})
+    typical = rows_of({"stage 1 latches": [0.3, 0.4], "stage 2 latches": [1.2]})
+    table = {name: (rss, other, ratio) for name, rss, other, ratio in sensitivity.ratio_table(slow, typical)}
+    assert table["stage 1 latches"] == pytest.approx((1.0, 0.5, 2.0))
+    assert table["stage 2 latches"] == pytest.approx((1.2, 1.2, 1.0))
+    assert table["total"] == pytest.approx((math.sqrt(2.44), 1.3, math.sqrt(2.44) / 1.3))
+    table = {name: ratio for name, _, _, ratio in sensitivity.ratio_table(typical, slow)}
+    assert table["stage 1 latches"] == pytest.approx(0.5)
+
+
+def test_ratio_needs_every_group(tmp_path):
+    with pytest.raises(sensitivity.NetlistError, match="stage 2 latches"):
+        sensitivity.ratio_table(rows_of({"stage 1 latches": [0.6], "stage 2 latches": [1.2]}),
+                                rows_of({"stage 1 latches": [0.3]}))
+
+
+def test_render_adds_the_ratio_table(tmp_path):
+    saved_run(tmp_path, "tt", {"stage 1 latches": [0.3, 0.4], "stage 2 latches": [1.2]})
+    saved_run(tmp_path, "ss_cold", {"stage 1 latches": [0.6, 0.8], "stage 2 latches": [1.2]})
+    code = sensitivity.main(["--corner", "ss_cold", "--out", str(tmp_path), "--render", "--against", "tt"])
+    assert code == 0
+    text = (tmp_path / "ss_cold" / "table.rst").read_text()
+    assert text.startswith("Offset sensitivity at ss_cold\n")
+    assert "Generated by scripts/sensitivity.py (schematic, corner ss_cold)" in text
+    assert ".. list-table:: Offset sigma per group at ss_cold against tt (ps)" in text
+    assert "   * - stage 1 latches\n     - 1.000\n     - 0.500\n     - 2.00\n" in text
+    assert "   * - total\n     - 1.562\n     - 1.300\n     - 1.20\n" in text
+
+
+def test_render_of_the_wrong_corner_fails(tmp_path):
+    saved_run(tmp_path, "tt", {"stage 1 latches": [0.3]})
+    (tmp_path / "tt").rename(tmp_path / "ss_cold")
+    with pytest.raises(sensitivity.NetlistError, match="corner tt, not ss_cold"):
+        sensitivity.main(["--corner", "ss_cold", "--out", str(tmp_path), "--render"])
+
+
+def test_render_without_a_summary_fails(tmp_path):
+    saved_run(tmp_path, "tt", {"stage 1 latches": [0.3]})
+    (tmp_path / "tt" / "summary.json").write_text('{"corner": "tt", "run": "schematic"}\n')
+    with pytest.raises(sensitivity.NetlistError, match="no skipped, step, cpu"):
+        sensitivity.main(["--corner", "tt", "--out", str(tmp_path), "--render"])
+
+
+def test_ratio_against_a_missing_run_fails(tmp_path):
+    saved_run(tmp_path, "ss_cold", {"stage 1 latches": [0.6]})
+    with pytest.raises(sensitivity.NetlistError, match="no such file"):
+        sensitivity.main(["--corner", "ss_cold", "--out", str(tmp_path), "--render", "--against", "tt"])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sensitivity_rows_header.csv", "header"),
+    ("sensitivity_rows_garbled.csv", "unparsed number"),
+    ("sensitivity_rows_short.csv", "11 fields"),
+    ("sensitivity_rows_no_offset.csv", "without its sensitivity"),
+    ("sensitivity_rows_nets_only.csv", "no device rows"),
+    ("sensitivity_rows_nowhere.csv", "no such file"),
+])
+def test_bad_saved_rows_fail(case, message):
+    with pytest.raises(sensitivity.NetlistError, match=message):
+        sensitivity.read_rows(CASES / case)
