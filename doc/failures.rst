@@ -536,3 +536,15 @@ without their wiring). At tt the gain rose from 16.25 to 16.93 and the power fro
 linearity at ff_cold rose from 7.30% to 7.67%, above the 7.3% that the power work must keep, and the
 stage-2 margin at ss_hot fell to 0.26 ns against its 0.25 ns (``signoff sim signoff/tda.toml sweep`` at
 tt, ff_cold and ss_hot). The MIMs therefore come with a lower τ1 or a longer T_off1 elsewhere in stage 1.
+
+Offset at ss_cold: lvt set NMOS in the stage-2 latches
+-------------------------------------------------------
+
+The sensitivity study at ss_cold (doc/sensitivity_ss_cold.rst, schematic) ranks the stage-2 latch set NMOS
+(nfet_01v8, 4/0.3 µm, 0.48 ps each) behind the lvt feedback NMOS. The set and reset NMOS of both stage-2
+latches were made nfet_01v8_lvt at the same 4/0.3 µm on a copy, for more overdrive at cold. Thirty samples
+at ss_cold gave 2.980 ps against 2.641 ps before (``signoff sim signoff/tda.toml offset --corner ss_cold
+--samples 30``, stage 1 extracted), so it was not taken. The lvt device's σ(Vth) at that size is 4.98 mV
+against 3.96 mV, and the study shows that the set NMOS acts through its current in the stack during
+regeneration, so the extra overdrive did not lower its sensitivity by as much. Its tt figure, sweep and
+power were not run.
