@@ -611,3 +611,15 @@ first decision at ss_hot, where the header gate is still falling (wake-up bench,
 stages draw their charge in peaks of about 0.1 ns, which the bench's 0.5 ns pulses spread out. The droop
 is common to both latches of a stage and moves the first stage-1 output against the settled one by at
 most 1.5%, so the header sizes were kept, and the wake-up deck now prints the droop of each corner.
+
+Offset at ss_cold: lvt set NMOS in the stage-2 latches
+-------------------------------------------------------
+
+The sensitivity study at ss_cold (doc/sensitivity_ss_cold.rst, schematic) ranks the stage-2 latch set NMOS
+(nfet_01v8, 4/0.3 µm, 0.48 ps each) behind the lvt feedback NMOS. The set and reset NMOS of both stage-2
+latches were made nfet_01v8_lvt at the same 4/0.3 µm on a copy, for more overdrive at cold. Thirty samples
+at ss_cold gave 2.980 ps against 2.641 ps before (``signoff sim signoff/tda.toml offset --corner ss_cold
+--samples 30``, stage 1 extracted), so it was not taken. The lvt device's σ(Vth) at that size is 4.98 mV
+against 3.96 mV, and the study shows that the set NMOS acts through its current in the stack during
+regeneration, so the extra overdrive did not lower its sensitivity by as much. Its tt figure, sweep and
+power were not run.
