@@ -623,3 +623,40 @@ at ss_cold gave 2.980 ps against 2.641 ps before (``signoff sim signoff/tda.toml
 against 3.96 mV, and the study shows that the set NMOS acts through its current in the stack during
 regeneration, so the extra overdrive did not lower its sensitivity by as much. Its tt figure, sweep and
 power were not run.
+
+Power within 2.5 mW
+-------------------
+
+With the latch MIMs drawn in stage 1 (3.435 mW at tt, offset sigma 1.245 ps at tt and 2.140 ps at
+ss_cold), three levers were tried on copies, each with ``signoff sim`` of the power bench at tt, the sweep
+and the offset bench's 30 samples at tt and ss_cold (stage 1 extracted):
+
+.. list-table:: Power attempts on the drawn stage 1 with its latch MIMs
+   :header-rows: 1
+
+   * - Lever
+     - All / stage 1 / stage 2 at tt (mW)
+     - Offset sigma tt / ss_cold (ps)
+     - Kept
+   * - stage 2 from a lower g_m with its static gates halved (step E above)
+     - 3.031 / 1.798 / 1.207
+     - 1.125 / 2.079
+     - yes
+   * - and stage 1's set and reset AND2s halved (4 µm to 2 µm in each half, drawn)
+     - 2.850 / 1.618 / 1.207
+     - 1.725 / 2.741
+     - no
+   * - and stage 2's resets sized for the recovery budget (16 µm to 10 µm, the hold's RST gate 6/16 µm
+       to 4/10 µm)
+     - 2.941 / 1.798 / 1.118
+     - 1.098 / 2.031
+     - yes
+
+On this stage 1 the lower g_m of stage 2 lowers both offsets, where on the stage without latch MIMs it
+raised the ss_cold figure (above). Stage 1's AND2s carry the largest share of its delay-path offset, and
+halving them raised the ss_cold figure above its 2.641 ps before any change, so they were not kept. The
+smaller resets keep the recovery at ss_hot (0 errors, ``signoff sim signoff/tda.toml recovery``) and the
+stage-2 margin at ss_hot (0.369 ns). The best figure is 2.941 mW, 0.44 mW over the limit, with stage 1 at
+1.80 mW against its 1.45 mW budget. Stage 1's static gates cannot shrink without raising its offset, so
+the row stays in signoff/pending. Fewer gates on each timing path is the remaining lever, which is a change
+of architecture and needs its own review before it is built.

@@ -8,7 +8,8 @@ nodes. Both devices use the same channel length, so the ratio follows the corner
 gate and MIM capacitance on each node sets how far the capacitor corner cancels. Stage 2 holds its
 own inputs until both of its latches have decided, and its T_off is about G1 times stage 1's.
 
-Stage 1 is drawn (see Layout), in four halves of the undrawn stage's sizes and without latch MIMs.
+Stage 1 is drawn (see Layout), in four halves of the undrawn stage's sizes, with a 1 µm MIM on each latch
+node in each half.
 The block figures below and every whole-circuit figure of the README come from its extracted layout,
 with stage 2 as a schematic with the estimated wire loads of its stage file.
 
@@ -411,60 +412,64 @@ the regenerating nodes twice, and lines that stop at the dummies left the long o
 and G1 at 5.6 (``signoff sim signoff/tda_stage1.toml stage1_offset --corner tt``, extracted). The
 committed order keeps the two inputs' latch lines side by side and each latch's nodes apart.
 
-The 1 µm latch MIM of the schematic was dropped when the stage was drawn. Each latch node of the
-drawn stage carries about 30 fF in the extraction's capacitors, and the stage gain is set with it.
-The long path's MIM is drawn as one 2.7 µm MIM in each half, twice the undrawn stage's area, and each
+Each latch node carries a 1 µm cap_mim_m3_1 in each of its two halves, about 5.5 fF in all, drawn at the
+top of the latch row on met3 and met4 over the latch devices. Its top plate joins the node's lane over the N
+devices and its bottom plate drops to the row's ground rail on a lane of its own. Every column draws it
+alike, so its routes are copies too. With its riser the MIM adds about 4.4 fF of extracted wiring to each
+latch node (qa 34.0 fF against 29.7 fF before) and 1.2 fF to the coupling between the two nodes of a
+latch, which raised the gain at tt from 16.25 to 17.90. The long path's MIM therefore grew from 2.7 µm to
+3.1 µm in each half, and G1 is 4.84 at tt as before (doc/failures.rst, Stage-1 latch MIMs drawn). Each
 path's keeper is 0.84 µm in each half.
 
 The layout is clean in KLayout's and Magic's DRC and matches in LVS (``signoff run
 signoff/tda_stage1.toml``). The sign-off simulates Magic's extraction with its parallel fingers merged
 into one device each (``make extracted``, ``scripts/merge_parallel.py``), 319 MOSFETs where Magic gives
-581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gives 0.1473 ps and a
+581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gave 0.1473 ps and a
 gain of 4.838 on the merged netlist, against 0.1471 ps and 4.845 on Magic's (``signoff sim`` at tt
-without mismatch). ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
+without mismatch, the stage before its latch MIMs). ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
 and prints the wiring capacitance of every matched pair against the plan's budgets. Its output for the layout
 as committed:
 
 .. code-block:: text
 
    pair                           net A        net B             A fF      B fF    A-B fF  budget fF
-   clamp output, side 1           xa1_c        xb1_c          11.5151   11.5149   +0.0002      0.020
-   clamp output, side 2           xa2_c        xb2_c          11.5131   11.5121   +0.0010      0.020
-   latch node Q                   qa           qb             29.6598   29.6100   +0.0498      0.040  OVER
-   latch node QB                  qba          qbb            29.5010   29.5303   -0.0292      0.040
-   set input, side 1              xa1_set      xb1_set         5.4829    5.4828   +0.0001      0.040
-   set input, side 2              xa2_set      xb2_set         5.4828    5.4833   -0.0004      0.040
+   clamp output, side 1           xa1_c        xb1_c          11.5436   11.5434   +0.0002      0.020
+   clamp output, side 2           xa2_c        xb2_c          11.5416   11.5405   +0.0010      0.020
+   latch node Q                   qa           qb             34.0378   33.9804   +0.0574      0.040  OVER
+   latch node QB                  qba          qbb            33.6936   33.7201   -0.0265      0.040
+   set input, side 1              xa1_set      xb1_set         5.8536    5.8535   +0.0001      0.040
+   set input, side 2              xa2_set      xb2_set         5.8535    5.8535   +0.0000      0.040
    short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.8259    3.8251   +0.0007      0.060
    short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.8235    3.8216   +0.0019      0.060
-   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      7.0110    7.0115   -0.0005      0.080
-   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      7.0110    7.0115   -0.0005      0.080
-   reset input, side 1            xa1_reset    xb1_reset       4.7268    4.7272   -0.0004      0.080
-   reset input, side 2            xa2_reset    xb2_reset       4.7268    4.7268   +0.0000      0.080
-   early tap, side 1              xa1_early    xb1_early       4.9541    4.9540   +0.0000          -
-   early tap, side 2              xa2_early    xb2_early       4.9541    4.9540   +0.0000          -
+   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      7.2545    7.2550   -0.0005      0.080
+   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      7.2545    7.2550   -0.0005      0.080
+   reset input, side 1            xa1_reset    xb1_reset       5.2280    5.2281   -0.0000      0.080
+   reset input, side 2            xa2_reset    xb2_reset       5.2279    5.2280   -0.0001      0.080
+   early tap, side 1              xa1_early    xb1_early       4.9547    4.9547   +0.0000          -
+   early tap, side 2              xa2_early    xb2_early       4.9547    4.9547   +0.0000          -
    short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    3.9214    3.9211   +0.0004          -
    short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    3.9188    3.9104   +0.0083          -
-   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    3.4912    3.4913   -0.0000          -
-   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    3.4913    3.4909   +0.0004          -
-   short-path output, side 1      xa1_short    xb1_short       7.9454    7.9461   -0.0007          -
-   short-path output, side 2      xa2_short    xb2_short       7.9448    7.9455   -0.0007          -
-   long output, side 1            lp_1         ln_1            9.5850    9.5826   +0.0024          -
-   long output, side 2            lp_2         ln_2            9.5888    9.5792   +0.0097          -
+   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    3.4933    3.4934   -0.0001          -
+   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    3.4934    3.4930   +0.0004          -
+   short-path output, side 1      xa1_short    xb1_short       7.9743    7.9750   -0.0007          -
+   short-path output, side 2      xa2_short    xb2_short       7.9737    7.9744   -0.0007          -
+   long output, side 1            lp_1         ln_1            9.5938    9.5907   +0.0031          -
+   long output, side 2            lp_2         ln_2            9.5977    9.5873   +0.0104          -
    filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.6272    3.6278   -0.0006          -
    filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.6273    3.6273   -0.0000          -
    filter done, side 1            xa1_done     xb1_done        3.8479    3.8476   +0.0003          -
    filter done, side 2            xa2_done     xb2_done        3.8476    3.8477   -0.0001          -
-   input                          IN_P         IN_N           18.7396   18.8769   -0.1373          -
+   input                          IN_P         IN_N           18.7430   18.8745   -0.1315          -
    output                         OUT_P        OUT_N          17.9135   17.8539   +0.0596          -
 
    area of tda_stage1: 50.700 um by 114.600 um, 5810.2 um^2 (bounding box, drawn layout)
 
-The latch node pair qa and qb is 0.010 fF over its budget. The two nets are drawn alike in every
-column, and the difference comes from the channel: twisting the lines at the middle of the row and
+The latch node pair qa and qb is 0.017 fF over its budget (0.010 fF before the latch MIMs). The two nets
+are drawn alike in every column, and the difference comes from the channel: twisting the lines at the middle of the row and
 giving the dummies the via stacks of their A neighbours left it within 0.01 fF, and a channel that
 is its own mirror image met every budget but raised G1 to 7.0 (above). It amounts to about 0.15 ps
 at ss_cold by the plan's sensitivities, against the ±1 ps of the systematic offset rows. The
-latch node pair qba and qbb is 0.029 fF apart, within its 0.04 fF, and the other budgeted pairs lie
+latch node pair qba and qbb is 0.027 fF apart, within its 0.04 fF, and the other budgeted pairs lie
 within 0.002 fF.
 
 .. image:: layout.png
@@ -577,7 +582,14 @@ about the mean, as signoff takes it. On the circuit of commit 686390e, before an
      - −6.160 and +5.163
      - −3.454 and +2.618
 
-The specification holds the offset at tt only, where it is 1.49 ps against 2 ps. No change for power
+After the stage-1 latch MIMs and the stage-2 changes (doc/failures.rst, Power within 2.5 mW), 30 samples
+at ss_cold give a sigma of 2.031 ps, against 2.641 ps before, and the offset row at tt 1.098 ps, against
+1.487 ps (``signoff sim signoff/tda.toml offset --samples 30`` at ss_cold and tt on a copy with the same
+circuit, stage 1 extracted; the sign-off run of commit 49c8215 gives 1.090 ps at tt). The power at tt is
+then 2.941 mW: stage 1 1.798 mW, stage 2 1.118 mW, sequencer 0.026 mW (power bench at tt on that copy;
+the sweep's power row of the sign-off run gives 2.941 mW).
+
+The specification holds the offset at tt only, where it is 1.09 ps against 2 ps. No change for power
 may raise the ss_cold figure, and 2 ps at every corner is the aim.
 
 Simulation cost

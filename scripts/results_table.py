@@ -73,7 +73,7 @@ def table(values_path, limits_path, config_path, run_name):
             extra = f", worst of {row['samples']} samples"
         if row.get("at", {}).get("temp"):
             extra += f", at {row['at']['temp']} °C"
-        lines.append(f"| {row['name']}{note}: {row['about']}{extra} | {limit_text(row)} | "
+        lines.append(f"| {row['name']}{note}: {row.get('about') or row['reason']}{extra} | {limit_text(row)} | "
                      + " | ".join(cells) + f" | {', '.join(netlists)}, {run_name} |")
     return "\n".join(lines)
 
