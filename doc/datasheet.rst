@@ -114,8 +114,11 @@ periodic noise analysis.
 
 .. include:: datasheet_tables.rst
 
-The supply power of 3.40 mW at tt is above the specification's 2.5 mW. It stands as an open row in
+The supply power of 2.94 mW at tt is above the specification's 2.5 mW. It stands as an open row in
 signoff/pending, with the attempts to lower it in doc/failures.rst.
+
+The offset sigma at ss_cold, which the specification does not judge, is 2.03 ps over the same 30 samples
+against 1.10 ps at tt (``make offset-corners``, schematic stage 2 and extracted stage 1, doc/sizing.rst).
 
 Transfer
 --------
