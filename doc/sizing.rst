@@ -34,7 +34,7 @@ the MIMs were then retuned for τ and T_off:
      - Size (µm)
      - Note
    * - latch feedback NMOS, nfet_01v8_lvt
-     - 2 / 0.6
+     - 2 / 0.6 (stage 1), 2 / 1.2 (stage 2)
      - the deciding device; the first cut's 0.5 / 0.15 gave 2.1 ps of offset sigma each
    * - latch set NMOS, nfet_01v8
      - 4 / 0.3
@@ -43,11 +43,11 @@ the MIMs were then retuned for τ and T_off:
      - 2 / 0.3
      -
    * - delay NMOS, nfet_01v8_lvt
-     - 4 / 0.6 (stage 1), 2 / 0.6 (stage 2)
+     - 4 / 0.6 (stage 1), 2 / 1.2 (stage 2)
      - the latch's channel length
    * - fall-node gate load, nfet_01v8_lvt
-     - 6.5 / 0.6 (stage 1), 14.3 / 0.6 (stage 2)
-     - beside a 2.7 µm and a 5.2 µm MIM; stage 1 draws two 1.91 µm MIMs per path, one in each half
+     - 6.5 / 0.6 (stage 1), 7.15 / 0.6 (stage 2)
+     - beside a 3.1 µm MIM in each half of stage 1 and a 4.0 µm MIM in stage 2
    * - clamp NAND2
      - 6
      -
@@ -698,7 +698,10 @@ once more. The CI run of the model's commit gives the whole table with ``make be
 What was and was not run
 ------------------------
 
-The block tables are of the extracted stage 1 (``make characterize``). The header bench, the offset
+The block tables and the energy table (``make energy``) are of the circuit before the stage-1 latch
+MIMs and the stage-2 changes for power, and were not rerun since; the sweep, offset, wake-up, recovery
+and model rows of the README are of the present circuit. The block tables are of the extracted stage 1
+(``make characterize``). The header bench, the offset
 sensitivity study and the crossings above are schematic runs at tran 5p, of the stages as they stood
 before stage 1 was drawn, and were not repeated since. The layout report is of the drawn stage as committed; the G1 figures of the channel
 order are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off
