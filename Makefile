@@ -77,13 +77,14 @@ sweep: venv logic extracted
 $(BENCHES): venv logic extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# Offset of the 30 mismatch samples at corners other than the row's, outside CI: make offset-corners
+# Offset of 60 mismatch samples at each corner, outside CI: make offset-corners OFFSET_CORNERS=ss_hot
 # signoff reports the row as missed where the sigma is above 2 ps, so its status is ignored, and
 # the statistics fail by themselves when a sample left no figure
-OFFSET_CORNERS ?= ss_cold
+OFFSET_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+OFFSET_SAMPLES ?= 60
 offset-corners: venv logic extracted
 	for corner in $(OFFSET_CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j $(shell nproc) --out build/offset_corners/$$corner; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples $(OFFSET_SAMPLES) -j $(shell nproc) --out build/offset_corners/$$corner; \
 	  $(PYTHON) scripts/offset_corners.py build/offset_corners/$$corner/spec/offset || exit 1; \
 	done
 

@@ -52,12 +52,11 @@ SCAN_START = 20e-12
 SCAN_STEP = 10e-12
 SCAN_COUNT = 15
 
-# Ten steps leave the point within 4.9 fs of the flip. With the trial inputs held high (schematic),
-# 10 fs off the point kept OUT_N back until 4.5 ns after the trial's input edge at ff_cold, the fastest
-# corner, and every tenfold step closer added 0.85 ns there (1.0 ns at ff_hot, 2.5 ns at ss_hot).
-# At twelve steps latch B was still within 13 mV of balance at the next input edge at every corner,
-# so four times further from the flip it stays far inside UNDECIDED for the whole period.
-BISECTION_STEPS = 10
+# Twelve steps leave the point within 1.2 fs of the flip. With ten (4.9 fs), the stage sized for the
+# offset at the slow corners left latch B 0.58 V apart at the next input edge at ff_cold, the fastest
+# corner, in the judged run, past UNDECIDED; on the stage before, 10 fs off the point had kept OUT_N
+# back until 4.5 ns after the trial's input edge there, and every tenfold step closer added 0.85 ns.
+BISECTION_STEPS = 12
 
 # Judged run
 REFERENCE = "reference"

@@ -114,11 +114,39 @@ periodic noise analysis.
 
 .. include:: datasheet_tables.rst
 
-The supply power of 2.94 mW at tt is above the specification's 2.5 mW. It stands as an open row in
+The supply power of 3.72 mW at tt is above the specification's 2.5 mW. It stands as an open row in
 signoff/pending, with the attempts to lower it in doc/failures.rst.
 
-The offset sigma at ss_cold, which the specification does not judge, is 2.03 ps over the same 30 samples
-against 1.10 ps at tt (``make offset-corners``, schematic stage 2 and extracted stage 1, doc/sizing.rst).
+The offset holds at every corner. The table gives the sigma of 60 fixed-seed mismatch samples at each
+corner (``make offset-corners``, stage 1 extracted, stage 2 schematic, untrimmed):
+
+.. list-table:: Offset sigma, 60 fixed-seed samples at each corner (make offset-corners, stage 1 extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Sigma (ps)
+     - 0.880
+     - 1.326
+     - 1.544
+     - 0.530
+     - 0.769
+   * - Mean (ps)
+     - 0.019
+     - −0.038
+     - 0.428
+     - 0.011
+     - 0.205
+   * - Smallest and largest sample (ps)
+     - −1.683 and +2.139
+     - −3.031 and +2.965
+     - −2.717 and +4.332
+     - −1.062 and +1.243
+     - −1.374 and +2.035
 
 Transfer
 --------
@@ -127,8 +155,8 @@ Transfer
    :width: 480
 
 The 17 sweep conversions at each corner and their deviation from the best-fit line (scripts/plot_transfer.py,
-from the CI run of commit f190b82, whose sweep figures the CI run of c4695f4 repeats to every printed digit).
-The log laws of both stages bend the transfer outwards at full scale, most at ff_cold.
+from the sign-off run of the circuit as committed, stage 1 extracted).
+The log laws of both stages bend the transfer outwards at full scale.
 
 .. image:: datasheet_gain.png
    :width: 400
@@ -161,7 +189,7 @@ Layout
 .. image:: layout.png
    :width: 240
 
-Stage 1 is drawn in 50.7 µm by 114.6 µm, the header at the bottom. Its core is one column, one
+Stage 1 is drawn in 50.7 µm by 116.1 µm, the header at the bottom. Its core is one column, one
 input's half of the stage, placed six times in a row as a dummy, IN_P, IN_N, IN_N, IN_P and a dummy,
 so that every matched pair of the two inputs is in common centroid with copied routes. It is clean
 in KLayout's and Magic's DRC and matches its schematic in LVS. Stage 2 and the top level are not

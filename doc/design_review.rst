@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any circuit was built, by
 through it. The table keeps each finding with its failing case, severity, fix and the bench, row or test
 that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan, and
 R13 to R23 from the review of the first transistor-level cut, R24 from the review of what CI costs, and R25 to
-R30 from the review of the power, the drawn stage 1 and the offset at corners.
+R31 from the review of the power, the drawn stage 1 and the offset at corners.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ R30 from the review of the power, the drawn stage 1 and the offset at corners.
      - .ci/run runs the configurations one after the other, each with ``signoff run -j $(nproc)``, and prints
        its wall and CPU time. The decks use KLU, start converting as soon as the sequencer allows, end 6.5 ns
        after their last input edge and keep only the conversions that their figures need, and the recovery
-       bisection takes ten steps. Every figure stays within a tenth of its distance to its limit.
+       bisection takes ten steps (twelve since R31). Every figure stays within a tenth of its distance to its limit.
      - .ci/run's closing line; ``make bench-cost`` and the cost and before-and-after tables in doc/sizing.rst
        (Simulation cost)
    * - R25
@@ -246,3 +246,8 @@ R30 from the review of the power, the drawn stage 1 and the offset at corners.
        are recorded before and after every change in doc/sizing.rst and given in the datasheet, and no change
        may raise it. The aim is 2 ps at every corner.
      - make offset-corners (doc/sizing.rst, Power); offset row at tt
+   * - R31
+     - The offset row holds at every corner; 60 samples read 2.37 ps at ss_cold and 2.59 ps at ss_hot.
+     - serious
+     - T_off1 shortened and flattened over the corners, edge devices widened.
+     - offset_slow row; make offset-corners

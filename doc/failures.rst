@@ -660,3 +660,115 @@ stage-2 margin at ss_hot (0.369 ns). The best figure is 2.941 mW, 0.44 mW over t
 1.80 mW against its 1.45 mW budget. Stage 1's static gates cannot shrink without raising its offset, so
 the row stays in signoff/pending. Fewer gates on each timing path is the remaining lever, which is a change
 of architecture and needs its own review before it is built.
+
+Offset at the slow corners
+--------------------------
+
+The specification's offset row names no corner, so it holds at each of the five. The row of the
+sign-off ran its 30 samples at tt only, and those seeds gave a low draw there (1.09 ps; seeds 31 to 60
+of the same deck give 1.76 ps). With 60 samples of the offset bench (seeds 1 to 60, ``signoff sim
+signoff/tda.toml offset --samples 60``, stage 1 extracted) the stage of commit 25e0793 read 1.46 ps at
+tt, 2.37 ps at ss_cold and 2.59 ps at ss_hot, against 2 ps. At 1.62 V the slower edges turn the same
+threshold mismatch into more time, and T_off1 is longest at ss_hot, while the offset of a current
+mismatch scales with T_off1 (shared/architecture.md).
+The row offset_slow now holds 10 samples at each slow corner to 2 ps in CI, and ``make offset-corners``
+runs 60 samples at every corner.
+
+Each attempt was a copy with ``signoff sim`` sweeps at tt, ss_cold, ss_hot and ff_cold and a scratch
+sensitivity run (not kept: the deck and measure of scripts/sensitivity.py on the 71 devices that carried
+the most at ss_cold, the two halves xa1 and xb1 standing for all four, schematic). The others add about
+0.3 ps in quadrature.
+
+.. list-table:: Offset attempts at the slow corners (sensitivity runs of the 71 devices, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - ss_cold / ss_hot (ps)
+     - Gain tt / ff_cold / ss_hot, linearity ff_cold
+     - Kept
+   * - 1: wider gates on every edge and longer deciding channels: stage-1 clamp NAND2 8/8 µm, early tap
+       2/4 µm, path inverters 4/8 µm, set NMOS 6/0.45 µm, deciding NMOS 4/1.2 µm, latch PMOS 4/0.3 µm,
+       filter PMOS 4.8/1.0 µm; stage 2 deciding and delay NMOS 2.8/1.7 µm with a 2 µm latch MIM,
+       path inverters 2/4 µm, filter PMOS 4.8/1.0 µm
+     - 1.88 / 1.97
+     - 13.4 / 14.6 / 12.1, 3.3%; 14.3 at tt and 3.63 mW with stage 1 extracted
+     - yes
+   * - 2: and the stage-1 latch PMOS 8/0.3 µm, the filter PMOS of both stages 6.8/1.0 µm, stage 2's
+       path inverters 4/8 µm
+     - 1.86 / not measured
+     - 10.1 at ss_cold against 11.6 (sensitivity deck); 8.5% linearity at ss_hot (sweep)
+     - no
+   * - 3: attempt 1 with T_off1 shorter (long-path MIM 4.4 to 3.8 µm) and stage 2's delay MIM 6.2 µm
+     - 1.66 / 1.86
+     - 14.3 / 15.6 / 12.9, 4.0%
+     - yes
+   * - 4: T_off1 flattened over the corners: an nfet_01v8 8/0.6 µm gate and a 2 µm MIM on each long
+       fall node in place of the lvt 6.5/0.6 µm gate and the 3.8 µm MIM, the stage-1 latch PMOS
+       8/0.3 µm, stage 2's delay MIM 7.0 µm
+     - not run / 1.65
+     - 15.1 / 15.3 / 13.4, 4.2%
+     - yes
+
+In attempt 2 the wider filter PMOS loaded the stage-2 latch nodes, which doubled the share of the
+stage-2 latch PMOS, and G1 fell, so stage 2's part rose from 1.14 to 1.26 ps. In attempt 4 a gate takes
+over from the MIM on the fall node. The MIM follows the corners' capacitors, 11% high at ss and 11% low
+at ff, and a gate the oxide, which is thinner at ff, so T_off1 lengthens at ff_cold, where linearity
+binds, and shortens at ss_hot, where the offset binds: the ss_hot gain is 0.88 of the ff_cold gain
+against 0.83 before (sweeps, schematic).
+
+Drawn and extracted with a 9/0.6 µm gate, a first cut of attempt 4 failed its ss_hot sweep (next note).
+With the latch resets at 6 µm and stage 2's delay MIM at 7.6 µm, which brings the total gain at tt from
+18.9 back to 17.0, attempt 4 is the design. The offset bench with stage 1 extracted gives:
+
+.. list-table:: Offset sigma, 60 fixed-seed samples at each corner (make offset-corners, stage 1 extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Sigma (ps)
+     - 0.880
+     - 1.326
+     - 1.544
+     - 0.530
+     - 0.769
+   * - Mean (ps)
+     - 0.019
+     - −0.038
+     - 0.428
+     - 0.011
+     - 0.205
+   * - Smallest and largest sample (ps)
+     - −1.683 and +2.139
+     - −3.031 and +2.965
+     - −2.717 and +4.332
+     - −1.062 and +1.243
+     - −1.374 and +2.035
+
+The power at tt rises from 2.94 mW to 3.72 mW (stage 1 1.80 to 2.33 mW, stage 2 1.12 to 1.36 mW,
+``make power``, stage 1 extracted); the power row was already unmet and stays in signoff/pending.
+
+Latch nodes not recharged at ss_hot after the offset sizes
+----------------------------------------------------------
+
+The offset sizes of stage 1 (above) load each latch node with larger gates and drains. Drawn and extracted,
+the sweep at ss_hot read 14.6% linearity (``signoff sim signoff/tda.toml sweep --corner ss_hot``), where
+the schematic read 4.5%: stage 1's gain ranged from 3.7 to 10.5 by conversion, high after an input of the
+other sign. The sweep's falling input edges are up to 0.3 ns apart, so the later latch starts its reset
+up to 0.3 ns late, and with the 3 µm reset PMOS latch B's losing Q node was still 1.53 V, 90 mV low, at
+the next input edge. The reset PMOS of both latch nodes were raised to 6 µm (two fingers of 3 µm in the
+drawn row), and the same sweep reads 1.36%.
+
+Recovery bench: latch B decided in the judged run at ff_cold
+------------------------------------------------------------
+
+With the offset sizes, the recovery bench at ff_cold failed its own check: the input that its ten-step
+bisection found for a metastable latch B (37.759 ps, within 4.9 fs of the flip) left latch B 0.58 V apart
+at the next input edge in the judged run, against the 0.25 VDD at which the bench counts a latch as
+decided (``signoff run signoff/tda.toml``). Starting the judged run with the trials' own warm-up, so that
+the event saw the same history as the trials, left it 0.60 V apart, so the history was not the cause:
+4.9 fs off the flip is too far for the stage-2 latch at ff_cold. The bisection takes twelve steps again
+(1.2 fs), two more trial runs at each corner.

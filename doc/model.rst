@@ -73,47 +73,45 @@ The model against the transistors at each corner, from ``signoff sim signoff/tda
      - ff_cold
      - ff_hot
    * - τ1 / T_off1 (ps)
-     - 234.2 / 74.9
-     - 306.9 / 84.6
-     - 341.8 / 118.2
-     - 160.5 / 49.4
-     - 202.4 / 68.1
+     - 354.4 / 73.9
+     - 464.3 / 81.9
+     - 510.7 / 112.8
+     - 235.0 / 51.0
+     - 267.1 / 68.9
    * - τ2 / T_off2 (ps)
-     - 720.0 / 355.6
-     - 790.0 / 452.9
-     - 1263 / 563.4
-     - 441.1 / 230.6
-     - 689.6 / 324.3
+     - 883.2 / 611.3
+     - 1076 / 818.7
+     - 1492 / 1055.3
+     - 536.5 / 385.7
+     - 927.6 / 597.5
    * - Gain, model
-     - 16.81
-     - 16.20
-     - 16.93
-     - 17.70
-     - 16.98
+     - 17.02
+     - 17.52
+     - 14.97
+     - 16.45
+     - 14.80
    * - Gain, transistors
-     - 16.25
-     - 15.85
-     - 16.73
-     - 16.55
-     - 16.23
+     - 17.04
+     - 17.87
+     - 15.00
+     - 16.46
+     - 14.38
    * - Gain error, at most 10%
-     - 3.50%
-     - 2.19%
-     - 1.19%
-     - 6.97%
-     - 4.64%
+     - 0.10%
+     - 1.93%
+     - 0.20%
+     - 0.08%
+     - 2.89%
    * - Deviation from the line, model / transistors
-     - 2.43% / 2.50%
-     - 2.04% / 3.27%
-     - 0.81% / 1.46%
-     - 7.18% / 7.30%
-     - 2.76% / 1.80%
+     - 2.43% / 0.87%
+     - 1.99% / 0.66%
+     - 0.81% / 2.63%
+     - 6.24% / 2.15%
+     - 2.05% / 1.06%
 
-The model's gain is above the transistors' at every corner. Over the block run's own nine inputs
-(``make characterize``), the model's best-fit gain of stage 1 lies 1.8% to 4.5% above the measured
-G1, and that of stage 2, fed with the model's stage-1 outputs, within 2% of the measured G2. Most
-of the model's error is therefore stage 1's. The deviation follows the transistors within 0.2 point
-at ff_cold, the corner that binds the linearity row.
+The model's gain lies within 2.9% of the transistors' at every corner. The deviation of the model
+and of the transistors is largest at ff_cold for the model (6.24%) and at ss_hot for the transistors
+(2.63%), both far inside the 10% row.
 
 Command line
 ------------

@@ -4,12 +4,12 @@ Stage sizing and characterisation
 Each stage delays one input by the offset T_off against the other and lets two MIM-loaded NAND
 latches resolve the difference. Its gain is about 2τ/T_off − 1. T_off comes from an lvt NMOS
 discharging the long path's fall node, and τ from the latch's lvt feedback NMOS regenerating its
-nodes. Both devices use the same channel length, so the ratio follows the corners, and the share of
-gate and MIM capacitance on each node sets how far the capacitor corner cancels. Stage 2 holds its
+nodes. In stage 2 both devices use the same channel length, so the ratio follows the corners; in both
+stages the share of gate and MIM capacitance on each node sets how far the capacitor corner cancels,
+and stage 1 sets its tracking with a gate load on the long fall node. Stage 2 holds its
 own inputs until both of its latches have decided, and its T_off is about G1 times stage 1's.
 
-Stage 1 is drawn (see Layout), in four halves of the undrawn stage's sizes, with a 1 µm MIM on each latch
-node in each half.
+Stage 1 is drawn (see Layout), in four halves, with a 1 µm MIM on each latch node in each half.
 The block figures below and every whole-circuit figure of the README come from its extracted layout,
 with stage 2 as a schematic with the estimated wire loads of its stage file.
 
@@ -24,8 +24,8 @@ its NMOS near full drive. The latch is therefore sized against the delay cell an
 VDD/2. The MIM sizes of the tables are a first order only. The figures that the model uses are those
 of the stage runs below.
 
-The present sizes are set by matching. Every offset-critical device was enlarged at a kept W/L, and
-the MIMs were then retuned for τ and T_off:
+The present sizes are set by matching at the slow corners, where the offset is largest (doc/failures.rst,
+Offset at the slow corners). Stage 1 is given per half; the stage has two halves of each input:
 
 .. list-table:: Offset-critical devices (both stages unless noted)
    :header-rows: 1
@@ -34,28 +34,35 @@ the MIMs were then retuned for τ and T_off:
      - Size (µm)
      - Note
    * - latch feedback NMOS, nfet_01v8_lvt
-     - 2 / 0.6 (stage 1), 2 / 1.2 (stage 2)
+     - 4 / 1.2 (stage 1), 2.8 / 1.7 (stage 2)
      - the deciding device; the first cut's 0.5 / 0.15 gave 2.1 ps of offset sigma each
    * - latch set NMOS, nfet_01v8
-     - 4 / 0.3
+     - 6 / 0.45 (stage 1), 4 / 0.3 (stage 2)
      -
    * - latch feedback PMOS, pfet_01v8
-     - 2 / 0.3
-     -
+     - 8 / 0.3 (stage 1), 2 / 0.3 (stage 2)
+     - recharges the winning node, which the filter follows
+   * - latch reset PMOS, pfet_01v8
+     - 6 / 0.15 (stage 1), 3 / 0.15 (stage 2)
+     - recharges the larger stage-1 nodes before the next edge at ss_hot
    * - delay NMOS, nfet_01v8_lvt
-     - 4 / 0.6 (stage 1), 2 / 1.2 (stage 2)
-     - the latch's channel length
-   * - fall-node gate load, nfet_01v8_lvt
-     - 6.5 / 0.6 (stage 1), 7.15 / 0.6 (stage 2)
-     - beside a 3.1 µm MIM in each half of stage 1 and a 4.0 µm MIM in stage 2
+     - 4 / 0.6 (stage 1), 2.8 / 1.7 (stage 2)
+     - stage 2: the latch's channel length
+   * - fall-node gate load
+     - nfet_01v8 8 / 0.6 (stage 1), nfet_01v8_lvt 7.15 / 0.6 (stage 2)
+     - beside a 2 µm MIM in each half of stage 1 and a 7.6 µm MIM in stage 2; stage 1's gate flattens
+       T_off1 over the corners
    * - clamp NAND2
-     - 6
+     - 8 (stage 1), 3 (stage 2)
      -
+   * - path inverters
+     - 4 / 8 (stage 1), 2 / 4 (stage 2)
+     - NMOS / PMOS
    * - AND2 (latch input drivers)
-     - 4 (NAND2 NMOS)
+     - 4 (stage 1), 2 (stage 2), NAND2 NMOS
      -
    * - filter PMOS, pfet_01v8_lvt
-     - 3.4 / 0.7
+     - 4.8 / 1.0
      -
    * - filter pull-down NMOS
      - 1 / 0.3
@@ -105,47 +112,47 @@ The figures are defined as follows:
      - ff_cold
      - ff_hot
    * - T_off1 (ps)
-     - 74.9
-     - 84.6
-     - 118.2
-     - 49.4
-     - 68.1
+     - 73.9
+     - 81.9
+     - 112.8
+     - 51.0
+     - 68.9
    * - τ1 (ps)
-     - 234.2
-     - 306.9
-     - 341.8
-     - 160.5
-     - 202.4
+     - 354.4
+     - 464.3
+     - 510.7
+     - 235.0
+     - 267.2
    * - 2τ1/T_off1 against tt
-     - reference (6.26)
-     - +15.9%
-     - −7.6%
-     - +3.8%
-     - −5.0%
+     - reference (9.59)
+     - +18.3%
+     - −5.6%
+     - −3.9%
+     - −19.2%
    * - G1 (best fit)
-     - 5.21
-     - 6.09
-     - 4.74
-     - 5.53
-     - 4.88
+     - 8.78
+     - 10.76
+     - 8.17
+     - 8.53
+     - 6.76
    * - Decision after the input edge, ±20 ps (ns)
-     - 1.15
-     - 1.47
-     - 1.67
-     - 0.81
-     - 1.07
-   * - Margin to the input fall (ns)
-     - 1.35
+     - 1.49
+     - 1.79
+     - 2.20
      - 1.03
-     - 0.83
-     - 1.69
-     - 1.43
+     - 1.37
+   * - Margin to the input fall (ns)
+     - 1.01
+     - 0.70
+     - 0.30
+     - 1.47
+     - 1.13
    * - Recovery at the next edge
-     - 0.14%
-     - 0.13%
-     - 0.14%
-     - 0.13%
-     - 0.13%
+     - 0.08%
+     - 0.09%
+     - 0.08%
+     - 0.08%
+     - 0.08%
 
 .. list-table:: Stage 2 behind stage 1 (extracted stage 1, make characterize, benches/stages.sp)
    :header-rows: 1
@@ -157,54 +164,57 @@ The figures are defined as follows:
      - ff_cold
      - ff_hot
    * - T_off2 (ps)
-     - 355.6
-     - 452.9
-     - 563.4
-     - 230.6
-     - 324.3
+     - 611.3
+     - 818.7
+     - 1055.0
+     - 385.7
+     - 597.5
    * - τ2 (ps)
-     - 720.0
-     - 790.0
-     - 1263
-     - 441.1
-     - 689.6
+     - 883.2
+     - 1076.0
+     - 1492.0
+     - 536.5
+     - 927.6
    * - 2τ2/T_off2 against tt
-     - reference (4.05)
-     - −13.9%
-     - +10.7%
-     - −5.5%
-     - +5.0%
+     - reference (2.89)
+     - −9.0%
+     - −2.1%
+     - −3.7%
+     - +7.5%
    * - G2 (best fit)
-     - 3.15
-     - 2.58
-     - 3.56
-     - 3.05
-     - 3.35
+     - 1.94
+     - 1.66
+     - 1.84
+     - 1.94
+     - 2.13
    * - Decision after the hold edge, ±20 ps (ns)
-     - 1.71
-     - 2.00
-     - 2.70
-     - 1.20
-     - 1.63
+     - 1.57
+     - 1.84
+     - 2.21
+     - 1.16
+     - 1.46
    * - Hold release after the decision (ns)
-     - 0.77
+     - 0.64
+     - 0.56
+     - 0.29
+     - 1.24
      - 0.65
-     - 0.36
-     - 1.37
-     - 0.73
    * - Recovery at the next edge
      - 0.002%
      - 0.005%
-     - 0.029%
+     - 0.002%
      - 0.002%
      - 0.001%
 
-Stage 2's decision is slowest at ss_hot, where the MIM-loaded regeneration is slowest, and the holds
-are then released 0.36 ns after it. At tt and the fast corners the release waits instead for the
-stage-1 pulses to end. At ss_hot every stage-2 latch and fall node is back within 0.03% of VDDV at
-the next stage-2 input edge. The corner tracking of 2τ/T_off stays within the −15% to +25% band of
-both stages, and characterize prints no flag. Stage 1's latch nodes are still 0.14% from VDDV at the
-next edge at every corner. Stage 1 has no recovery budget, and the sweep's linearity covers it.
+Stage 2's decision is slowest at ss_hot (2.20 ns), where the regeneration is slowest, and the holds are
+then released 0.29 ns after it. At tt and the fast corners the release waits instead for the stage-1
+pulses to end. At ss_hot every stage-2 latch and fall node is back within 0.01% of VDDV at the next
+stage-2 input edge. Stage 2's tracking of 2τ/T_off stays within the −15% to +25% band, but stage 1's
+falls to −19.2% of its tt value at ff_hot, and characterize flags it: from tt to ff_hot τ1 falls by 25%
+and T_off1 by 7% (−5.0% before the offset sizes of the slow corners). The whole circuit's gain stays
+within 14.4 to 17.9 over the corners (sweep rows), far inside the specification's 8 to 32, so the band
+is spent here on the offset at the slow corners. Stage 1's latch nodes are 0.08% to 0.09% from VDDV at
+the next edge at every corner. Stage 1 has no recovery budget, and the sweep's linearity covers it.
 
 The block runs before the drawn stage 1 took the schematic stage 1 (T_off1 70.1 ps and τ1 206.7 ps at
 tt) from a deck written by the script itself, and also gave the time from the last instant a node
@@ -392,9 +402,8 @@ Layout
 Stage 1 is drawn by ``layout/tda_stage1.py`` (``make layout``, gdstk), which writes
 build/layout/tda_stage1.gds. Its schematic, ip/tda_stage1.sp, is the circuit that LVS compares: four
 halves of ip/tda_half.sp, each one input's clamp gate, early tap, short and long paths, two AND2
-drivers, half a latch and half a filter. Each half has the widths that the undrawn stage gave its
-whole devices, so the drawn stage carries twice the schematic's widths and long-path MIM area, which
-its offset needed (doc/failures.rst, stage-1 offset attempt 3). The halves of one input share only the
+drivers, half a latch and half a filter. Each half carries the sizes of ip/tda_half.sp, which the
+offset at the slow corners set (doc/failures.rst, Offset at the slow corners). The halves of one input share only the
 input, the latch nodes and the output, so the drawing joins nothing else between them. A half is
 drawn once, as one column of five device rows with met1 tracks between the N and P devices and met2
 lanes between the rows, and placed six times in a row: a dummy, A, B, B, A and a dummy. A is IN_P and
@@ -415,16 +424,17 @@ committed order keeps the two inputs' latch lines side by side and each latch's 
 Each latch node carries a 1 µm cap_mim_m3_1 in each of its two halves, about 5.5 fF in all, drawn at the
 top of the latch row on met3 and met4 over the latch devices. Its top plate joins the node's lane over the N
 devices and its bottom plate drops to the row's ground rail on a lane of its own. Every column draws it
-alike, so its routes are copies too. With its riser the MIM adds about 4.4 fF of extracted wiring to each
-latch node (qa 34.0 fF against 29.7 fF before) and 1.2 fF to the coupling between the two nodes of a
-latch, which raised the gain at tt from 16.25 to 17.90. The long path's MIM therefore grew from 2.7 µm to
-3.1 µm in each half, and G1 is 4.84 at tt as before (doc/failures.rst, Stage-1 latch MIMs drawn). Each
-path's keeper is 0.84 µm in each half.
+alike, so its routes are copies too. Each latch node carries 41.9 fF of extracted wiring (qa, make
+layout-report), beside the gates and drains of its devices. The long path's fall node carries a 2 µm MIM
+at the top of the long row and an nfet_01v8 gate of 8/0.6 µm in each half. Each path's keeper is 0.84 µm
+in each half, and the short path's reset PMOS shares the keeper's diffusion at the same width. The clamp
+NAND2's NMOS are two stacks of 4 µm side by side, their middle nodes joined on a track, so that the row
+keeps the 4 µm height of its other devices.
 
 The layout is clean in KLayout's and Magic's DRC and matches in LVS (``signoff run
 signoff/tda_stage1.toml``). The sign-off simulates Magic's extraction with its parallel fingers merged
 into one device each (``make extracted``, ``scripts/merge_parallel.py``), 319 MOSFETs where Magic gives
-581, which takes about a fifth off every simulation. At tt the stage-1 offset bench gave 0.1473 ps and a
+643, which takes about a fifth off every simulation. At tt the stage-1 offset bench gave 0.1473 ps and a
 gain of 4.838 on the merged netlist, against 0.1471 ps and 4.845 on Magic's (``signoff sim`` at tt
 without mismatch, the stage before its latch MIMs). ``make layout-report`` extracts it (``signoff extract layout/extract.toml``)
 and prints the wiring capacitance of every matched pair against the plan's budgets. Its output for the layout
@@ -433,44 +443,45 @@ as committed:
 .. code-block:: text
 
    pair                           net A        net B             A fF      B fF    A-B fF  budget fF
-   clamp output, side 1           xa1_c        xb1_c          11.5436   11.5434   +0.0002      0.020
-   clamp output, side 2           xa2_c        xb2_c          11.5416   11.5405   +0.0010      0.020
-   latch node Q                   qa           qb             34.0378   33.9804   +0.0574      0.040  OVER
-   latch node QB                  qba          qbb            33.6936   33.7201   -0.0265      0.040
-   set input, side 1              xa1_set      xb1_set         5.8536    5.8535   +0.0001      0.040
-   set input, side 2              xa2_set      xb2_set         5.8535    5.8535   +0.0000      0.040
-   short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.8259    3.8251   +0.0007      0.060
-   short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.8235    3.8216   +0.0019      0.060
-   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      7.2545    7.2550   -0.0005      0.080
-   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      7.2545    7.2550   -0.0005      0.080
-   reset input, side 1            xa1_reset    xb1_reset       5.2280    5.2281   -0.0000      0.080
-   reset input, side 2            xa2_reset    xb2_reset       5.2279    5.2280   -0.0001      0.080
-   early tap, side 1              xa1_early    xb1_early       4.9547    4.9547   +0.0000          -
-   early tap, side 2              xa2_early    xb2_early       4.9547    4.9547   +0.0000          -
-   short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    3.9214    3.9211   +0.0004          -
-   short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    3.9188    3.9104   +0.0083          -
-   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    3.4933    3.4934   -0.0001          -
-   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    3.4934    3.4930   +0.0004          -
-   short-path output, side 1      xa1_short    xb1_short       7.9743    7.9750   -0.0007          -
-   short-path output, side 2      xa2_short    xb2_short       7.9737    7.9744   -0.0007          -
-   long output, side 1            lp_1         ln_1            9.5938    9.5907   +0.0031          -
-   long output, side 2            lp_2         ln_2            9.5977    9.5873   +0.0104          -
-   filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.6272    3.6278   -0.0006          -
-   filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.6273    3.6273   -0.0000          -
-   filter done, side 1            xa1_done     xb1_done        3.8479    3.8476   +0.0003          -
-   filter done, side 2            xa2_done     xb2_done        3.8476    3.8477   -0.0001          -
-   input                          IN_P         IN_N           18.7430   18.8745   -0.1315          -
-   output                         OUT_P        OUT_N          17.9135   17.8539   +0.0596          -
+   clamp output, side 1           xa1_c        xb1_c          13.1968   13.1965   +0.0003      0.020
+   clamp output, side 2           xa2_c        xb2_c          13.1962   13.1944   +0.0018      0.020
+   latch node Q                   qa           qb             41.8920   41.8160   +0.0760      0.040  OVER
+   latch node QB                  qba          qbb            41.2159   41.2421   -0.0262      0.040
+   set input, side 1              xa1_set      xb1_set         6.1823    6.1821   +0.0001      0.040
+   set input, side 2              xa2_set      xb2_set         6.1822    6.1825   -0.0003      0.040
+   short-path fall node, side 1   xa1_fall_s   xb1_fall_s      3.4347    3.4347   -0.0000      0.060
+   short-path fall node, side 2   xa2_fall_s   xb2_fall_s      3.4349    3.4329   +0.0020      0.060
+   long-path fall node, side 1    xa1_fall_l   xb1_fall_l      6.7323    6.7325   -0.0002      0.080
+   long-path fall node, side 2    xa2_fall_l   xb2_fall_l      6.7323    6.7325   -0.0002      0.080
+   reset input, side 1            xa1_reset    xb1_reset       5.5823    5.5822   +0.0001      0.080
+   reset input, side 2            xa2_reset    xb2_reset       5.5822    5.5823   -0.0001      0.080
+   early tap, side 1              xa1_early    xb1_early       5.6647    5.6647   +0.0001          -
+   early tap, side 2              xa2_early    xb2_early       5.6647    5.6647   +0.0001          -
+   short-path first node, side 1  xa1_xshort_n1 xb1_xshort_n1    4.1146    4.1138   +0.0008          -
+   short-path first node, side 2  xa2_xshort_n1 xb2_xshort_n1    4.1132    4.1042   +0.0090          -
+   long-path first node, side 1   xa1_xlong_n1 xb1_xlong_n1    4.3284    4.3283   +0.0002          -
+   long-path first node, side 2   xa2_xlong_n1 xb2_xlong_n1    4.3285    4.3282   +0.0003          -
+   short-path output, side 1      xa1_short    xb1_short       8.6293    8.6300   -0.0007          -
+   short-path output, side 2      xa2_short    xb2_short       8.6291    8.6299   -0.0008          -
+   long output, side 1            lp_1         ln_1           10.4004   10.3993   +0.0011          -
+   long output, side 2            lp_2         ln_2           10.4039   10.3959   +0.0080          -
+   filter node, side 1            xa1_xfilter_x xb1_xfilter_x    3.8193    3.8198   -0.0006          -
+   filter node, side 2            xa2_xfilter_x xb2_xfilter_x    3.8194    3.8193   +0.0000          -
+   filter done, side 1            xa1_done     xb1_done        3.7441    3.7437   +0.0004          -
+   filter done, side 2            xa2_done     xb2_done        3.7438    3.7439   -0.0001          -
+   input                          IN_P         IN_N           20.6854   20.7929   -0.1075          -
+   output                         OUT_P        OUT_N          17.4054   17.3463   +0.0591          -
 
-   area of tda_stage1: 50.700 um by 114.600 um, 5810.2 um^2 (bounding box, drawn layout)
+   area of tda_stage1: 50.700 um by 116.100 um, 5886.3 um^2 (bounding box, drawn layout)
 
-The latch node pair qa and qb is 0.017 fF over its budget (0.010 fF before the latch MIMs). The two nets
-are drawn alike in every column, and the difference comes from the channel: twisting the lines at the middle of the row and
-giving the dummies the via stacks of their A neighbours left it within 0.01 fF, and a channel that
-is its own mirror image met every budget but raised G1 to 7.0 (above). It amounts to about 0.15 ps
-at ss_cold by the plan's sensitivities, against the ±1 ps of the systematic offset rows. The
-latch node pair qba and qbb is 0.027 fF apart, within its 0.04 fF, and the other budgeted pairs lie
-within 0.002 fF.
+The latch node pair qa and qb is 0.036 fF over its budget (0.017 fF before the offset sizes of
+ip/tda_half.sp). The two nets are drawn alike in every column, and the difference comes from the
+channel: twisting the lines at the middle of the row and giving the dummies the via stacks of their A
+neighbours left it within 0.01 fF on the first drawn stage, and a channel that is its own mirror image met
+every budget but raised G1 to 7.0 (above). It is a systematic offset, which the systematic_offset rows
+read on the extracted stage at every corner: at most 0.11 ps for stage 1 alone and 0.50 ps for the
+whole amplifier, against ±1 ps. The latch node pair qba
+and qbb is 0.026 fF apart, within its 0.04 fF, and the other budgeted pairs lie within 0.002 fF.
 
 .. image:: layout.png
    :width: 300
@@ -492,7 +503,7 @@ Power
 
 ``make power`` runs ``benches/power.sp``, the sweep's stimulus and window on the blocks of ``tda_top``
 with a sense source into the supply of each, stage 1 extracted and stage 2 as a schematic. At tt it
-gives (``signoff sim signoff/tda.toml power --corner tt``, the circuit of commit 686390e):
+gives (``signoff sim signoff/tda.toml power --corner tt``, the present circuit):
 
 .. list-table:: Supply power at tt, 250 MS/s (stage 1 extracted)
    :header-rows: 1
@@ -501,11 +512,11 @@ gives (``signoff sim signoff/tda.toml power --corner tt``, the circuit of commit
      - Power (mW)
      - Energy per conversion (pJ)
    * - stage 1
-     - 1.770
-     - 7.08
+     - 2.330
+     - 9.32
    * - stage 2
-     - 1.602
-     - 6.41
+     - 1.361
+     - 5.44
    * - sequencer
      - 0.026
      - 0.10
@@ -513,12 +524,13 @@ gives (``signoff sim signoff/tda.toml power --corner tt``, the circuit of commit
      - 0.000
      - 0.00
    * - all, from the one VDD source
-     - 3.398
-     - 13.59
+     - 3.717
+     - 14.87
 
 The parts add up to the whole to every printed digit, and the whole equals the sweep's power row
-(3.398 mW). The architecture's budget is 2.3 mW: stage 1 1.45 mW, stage 2 0.8 mW and the rest
-0.05 mW.
+(3.717 mW). The architecture's budget is 2.3 mW: stage 1 1.45 mW, stage 2 0.8 mW and the rest
+0.05 mW. The offset sizes of the slow corners raised stage 1 from 1.80 mW and stage 2 from 1.12 mW
+(doc/failures.rst). The energy study below is of an earlier circuit (commit 5076b23, 3.398 mW).
 
 ``make energy`` (``scripts/energy.py``) divides each block's power among its groups of cells by the
 capacitance that each net switches. It runs the power bench once more at tt with every net saved, stage 1
@@ -561,36 +573,43 @@ come from:
 Together that is at most about 0.8 mW, less the latch MIM that stays and the gate capacitance that the
 longer channels of a lower g_m add.
 
-The offset grows at slow and cold corners, where the overdrive of every static gate falls.
-``make offset-corners`` runs the offset bench with its 30 fixed-seed samples at ss_cold (or the
-corners that ``OFFSET_CORNERS`` names) outside CI, and ``scripts/offset_corners.py`` gives the sigma
-about the mean, as signoff takes it. On the circuit of commit 686390e, before any change for power:
+The offset grows at the slow corners, where the overdrive of every static gate falls, and the offset row
+holds at every corner. The row offset judges 30 samples at tt and the row offset_slow 10 samples at
+ss_cold and at ss_hot in every sign-off run. ``make offset-corners`` runs the offset bench with 60
+fixed-seed samples at each of the five corners (or the corners that ``OFFSET_CORNERS`` names) outside
+CI, and ``scripts/offset_corners.py`` gives the sigma about the mean, as signoff takes it. For the
+present circuit, stage 1 extracted:
 
-.. list-table:: Offset at ss_cold, 30 samples (stage 1 extracted, make offset-corners)
+.. list-table:: Offset sigma, 60 fixed-seed samples at each corner (make offset-corners, stage 1 extracted)
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss_cold
-     - tt (the offset row)
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - Sigma (ps)
-     - 2.641
-     - 1.487
+     - 0.880
+     - 1.326
+     - 1.544
+     - 0.530
+     - 0.769
    * - Mean (ps)
-     - −0.289
-     - −0.186
+     - 0.019
+     - −0.038
+     - 0.428
+     - 0.011
+     - 0.205
    * - Smallest and largest sample (ps)
-     - −6.160 and +5.163
-     - −3.454 and +2.618
+     - −1.683 and +2.139
+     - −3.031 and +2.965
+     - −2.717 and +4.332
+     - −1.062 and +1.243
+     - −1.374 and +2.035
 
-After the stage-1 latch MIMs and the stage-2 changes (doc/failures.rst, Power within 2.5 mW), 30 samples
-at ss_cold give a sigma of 2.031 ps, against 2.641 ps before, and the offset row at tt 1.098 ps, against
-1.487 ps (``signoff sim signoff/tda.toml offset --samples 30`` at ss_cold and tt on a copy with the same
-circuit, stage 1 extracted; the sign-off run of commit 49c8215 gives 1.090 ps at tt). The power at tt is
-then 2.941 mW: stage 1 1.798 mW, stage 2 1.118 mW, sequencer 0.026 mW (power bench at tt on that copy;
-the sweep's power row of the sign-off run gives 2.941 mW).
-
-The specification holds the offset at tt only, where it is 1.09 ps against 2 ps. No change for power
-may raise the ss_cold figure, and 2 ps at every corner is the aim.
+Before the offset sizes of the slow corners, the same bench's 60 samples gave 1.46 ps at tt, 2.37 ps at
+ss_cold and 2.59 ps at ss_hot (doc/failures.rst, Offset at the slow corners).
 
 Simulation cost
 ---------------
@@ -618,9 +637,9 @@ The decks were shortened without changing what they judge:
 - The offset decks convert 0, +4 and −4 ps instead of six inputs, the sequence converts 16 times on
   either side of its power cycle instead of 24, and the wake-up deck converts 14 times instead of 20.
   The first good wake-up conversion is the fourth at ss_cold, so eight are left for the settled outputs.
-- The recovery bisection takes ten steps instead of twelve, and its judged run ends like the decks. With
-  twelve steps latch B was within 13 mV of balance at the next input edge at every corner, against the
-  0.25 VDD at which the bench counts it as decided.
+- The recovery judged run ends like the decks. Its bisection took ten steps instead of twelve until the
+  offset sizes of the slow corners, with which ten left latch B decided at ff_cold; it takes twelve again
+  (doc/failures.rst).
 - The sweep keeps its 17 conversions, and every deck keeps its 5 ps largest step (doc/failures.rst, Time
   step of the whole-circuit benches).
 
@@ -698,15 +717,17 @@ once more. The CI run of the model's commit gives the whole table with ``make be
 What was and was not run
 ------------------------
 
-The block tables and the energy table (``make energy``) are of the circuit before the stage-1 latch
-MIMs and the stage-2 changes for power, and were not rerun since; the sweep, offset, wake-up, recovery
-and model rows of the README are of the present circuit. The block tables are of the extracted stage 1
-(``make characterize``). The header bench, the offset
-sensitivity study and the crossings above are schematic runs at tran 5p, of the stages as they stood
-before stage 1 was drawn, and were not repeated since. The layout report is of the drawn stage as committed; the G1 figures of the channel
-order are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off
-run with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench
-at tt (30 samples), on the stage-1 offset bench at tt (30 samples, signoff/tda_stage1.toml) and on
-the sweep at ss_hot (5 samples, the function_mismatch row). The cost tables above come from the run folders of those
-two sign-off runs and were not repeated on another machine; a two-core figure is the CPU time divided by
-two and was not run.
+The block tables (``make characterize``, extracted stage 1), the power table, the layout report and the
+offset table of ``make offset-corners`` are of the present circuit. The energy table (``make energy``)
+is of the circuit before the stage-1 latch MIMs and the stage-2 changes for power, and was not rerun
+since. The header bench, the offset sensitivity tables (doc/sensitivity.rst and
+doc/sensitivity_ss_cold.rst) and the crossings above are schematic runs at tran 5p, of the stages as
+they stood before stage 1 was drawn, and were not repeated since; the sensitivity figures beside the
+devices of ip/tda_half.sp and ip/tda_stage2.sp come from scratch runs of the same deck on the 71
+largest devices (doc/failures.rst, Offset at the slow corners). The G1 figures of the channel order
+are of the first drawn stage, at the undrawn widths. The README's results are from the sign-off run
+with stage 1 extracted and stage 2 as a schematic, where mismatch was run on the offset bench at tt
+(30 samples) and at ss_cold and ss_hot (10 samples each, the offset_slow row), on the stage-1 offset
+bench at tt (30 samples, signoff/tda_stage1.toml) and on the sweep at ss_hot (5 samples, the
+function_mismatch row). The cost tables above are of earlier sign-off runs and were not repeated on
+another machine; a two-core figure is the CPU time divided by two and was not run.

@@ -6,8 +6,9 @@
 * sharp edge into the delay device
 x1 A n1 VDD VSS tda_inv wn={wi} wp={2*wi}
 
-* lvt delay NMOS: discharges the fall node F, whose MIM (long paths only) sets T_off. It uses
-* the channel length of the latch's feedback NMOS, so T_off follows tau over the corners.
+* lvt delay NMOS: discharges the fall node F, whose MIM and gate load (long paths only) set T_off.
+* In stage 2 it uses the channel length of the latch's feedback NMOS, so T_off follows tau over the
+* corners; stage 1 keeps 0.6 um and sets its tracking with the fall node's gate load (tda_half.sp).
 xdn F n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l={l} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 
 * keeper: holds F high while a clamped stage sees its input high

@@ -23,7 +23,9 @@ xnc s3 CLAMP_N VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.
 * of H that drives stage 2's early resets, so H itself stays lightly loaded.
 .subckt tda_hold_channel X ENABLE DONE_A DONE_B PULSE BLOCK_N CLAMP_N H RST VDD VSS
 xset X ENABLE set_n VDD VSS tda_nand2 wn=3 wp=1
-xout set_n keep_n H VDD VSS tda_nand2 wn=2 wp=4
+* H's rising edge starts stage 2's conversion into its clamp gates, so this NAND2 is twice the
+* first cut's 2/4 um
+xout set_n keep_n H VDD VSS tda_nand2 wn=4 wp=8
 * RST drives the 10 um resets of both latches and of a long fall node
 xrst set_n keep_n RST VDD VSS tda_nand2 wn=4 wp=10
 xkeep H DONE_A DONE_B PULSE BLOCK_N CLAMP_N keep_n VDD VSS tda_hold_keep

@@ -1,7 +1,8 @@
 * NAND SR latch with MIM loads
 
 * Channel sizes are set by matching (scripts/sensitivity.py, doc/sizing.rst) and the MIM by
-* tau (scripts/characterize.py). Stage 2 passes its own mim and ws.
+* tau (scripts/characterize.py). The defaults are the first drawn sizes; stage 1 (tda_half.sp) and
+* stage 2 (tda_stage2.sp) pass their own, with the reasons beside them.
 .subckt tda_latch_core S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3
 * set side: S low holds Q high
 * ws: reset PMOS, recharges the MIM while S is low
@@ -11,8 +12,7 @@ xfp Q QB VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} ad={0.29*wp} as={0.29*wp}
 * wn, lset: set NMOS, 4/0.3 um for a full-drive start of the discharge and 6 mV sigma(Vth)
 xsn Q S qs VSS sky130_fd_pr__nfet_01v8 w={wn} l={lset} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 * wf, lfb: lvt feedback NMOS, the deciding device. 2/0.6 um keeps the first cut's W/L with 16 times
-* its gate area (5 mV sigma(Vth) against 20 mV); the delay NMOS that sets T_off uses the same
-* 0.6 um lvt channel, so 2 tau / T_off tracks (within -14% and +11% over the five corners)
+* its gate area (5 mV sigma(Vth) against 20 mV)
 xfn qs QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l={lfb} ad={0.29*wf} as={0.29*wf} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 
 * reset side, mirror of the set side
@@ -24,7 +24,7 @@ xgn qr Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wf} l={lfb} ad={0.29*wf} as={0.2
 
 .subckt tda_latch S R Q QB VDD VSS wn=4 lset=0.3 wf=2 lfb=0.6 wp=2 lp=0.3 ws=3 mim=3
 xcore S R Q QB VDD VSS tda_latch_core wn={wn} lset={lset} wf={wf} lfb={lfb} wp={wp} lp={lp} ws={ws}
-* mim: sets tau with the device load (8.5 um: 719 ps in stage 2)
+* mim: sets tau with the device load; each stage passes its own
 xcq Q VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 xcqb QB VSS sky130_fd_pr__cap_mim_m3_1 w={mim} l={mim}
 .ends tda_latch

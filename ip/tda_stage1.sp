@@ -13,8 +13,8 @@ xgate VDD VSS SLEEP CLAMP_N vddv clamp
 * of the row. The latch of each input is one latch drawn in two halves, and each side of
 * the row pairs an A half with a B half through their long paths. T_off1 and tau1 are set
 * with the drawn wiring (layout/tda_stage1.py): each latch node carries two 1 um MIMs and
-* about 34 fF of extracted capacitance, which gives G1 of 4.84 at tt (signoff sim
-* signoff/tda_stage1.toml stage1_offset, extracted).
+* about 42 fF of extracted wiring, which gives G1 of 8.37 at tt (signoff run
+* signoff/tda_stage1.toml, stage1_offset at tt, extracted).
 xa1 IN_P clamp ln_1 lp_1 qa qba OUT_P vddv VSS tda_half
 xb1 IN_N clamp lp_1 ln_1 qb qbb OUT_N vddv VSS tda_half
 xb2 IN_N clamp lp_2 ln_2 qb qbb OUT_N vddv VSS tda_half

@@ -464,7 +464,8 @@ class Column:
                 levels.setdefault(net, set()).add((level, kind))
         used = {slot: [] for slot in slots}
         self.lanes = {}
-        order = sorted(levels, key=lambda net: (-len({lv for lv, _ in levels[net]}), net))
+        # fixed lanes first, then the nets that reach the most levels
+        order = sorted(levels, key=lambda net: (net not in (fixed or {}), -len({lv for lv, _ in levels[net]}), net))
         for net in order:
             if len(levels[net]) < 2 and net not in self.reach:
                 continue
@@ -562,50 +563,49 @@ COLUMN_WIDTH = 7.2
 def half_rows():
     n, p = "n", "p"
     clamp_short = Row([
-        Device(n, 0.4, 6, [0.15, 0.15], ["c", None, "VSS"], ["IN", "CLAMP"]),
-        Device(n, 2.75, 2, [0.15], ["VSS", "n1s"], ["c"]),
+        Device(n, 0.4, 4, [0.15] * 4, ["c", "cn", "VSS", "cn", "c"], ["IN", "CLAMP", "CLAMP", "IN"]),
+        Device(n, 2.75, 4, [0.15], ["VSS", "n1s"], ["c"]),
         Device(n, 3.8, 4, [0.6], ["fall_s", "VSS"], ["n1s"], "lvtn"),
-        Device(n, 5.9, 2, [0.15], ["VSS", "short"], ["fall_s"]),
-        Device(p, 0.4, 3, [0.15] * 4, ["VDD", "c", "VDD", "c", "VDD"], ["IN", "CLAMP", "CLAMP", "IN"]),
-        Device(p, 2.75, 4, [0.15], ["VDD", "n1s"], ["c"]),
-        Device(p, 3.8, 0.84, [0.15], ["VDD", "fall_s"], ["n1s"]),
-        Device(p, 4.85, 1, [0.15], ["fall_s", "VDD"], ["IN"]),
-        Device(p, 5.9, 4, [0.15], ["VDD", "short"], ["fall_s"]),
+        Device(n, 5.68, 4, [0.15], ["VSS", "short"], ["fall_s"]),
+        Device(p, 0.4, 4, [0.15] * 4, ["VDD", "c", "VDD", "c", "VDD"], ["IN", "CLAMP", "CLAMP", "IN"]),
+        Device(p, 2.75, 4, [0.15, 0.15], ["n1s", "VDD", "n1s"], ["c", "c"]),
+        Device(p, 4.2, 0.84, [0.15, 0.15], ["VDD", "fall_s", "VDD"], ["n1s", "IN"]),
+        Device(p, 5.68, 4, [0.15, 0.15], ["short", "VDD", "short"], ["fall_s", "fall_s"]),
     ])
     long = Row([
-        Device(n, 0.4, 2, [0.15], ["VSS", "n1l"], ["c"]),
+        Device(n, 0.4, 4, [0.15], ["VSS", "n1l"], ["c"]),
         Device(n, 1.45, 4, [0.6], ["fall_l", "VSS"], ["n1l"], "lvtn"),
-        Device(n, 2.95, 3.25, [0.6, 0.6], ["VSS", "VSS", "VSS"], ["fall_l", "fall_l"], "lvtn"),
-        Device(n, 5.3, 2, [0.15], ["VSS", "LONG"], ["fall_l"]),
-        Device(p, 0.4, 4, [0.15], ["VDD", "n1l"], ["c"]),
-        Device(p, 1.45, 0.84, [0.15], ["VDD", "fall_l"], ["n1l"]),
-        Device(p, 2.5, 2, [0.15], ["fall_l", "VDD"], ["IN"]),
-        Device(p, 5.3, 4, [0.15], ["VDD", "LONG"], ["fall_l"]),
+        Device(n, 2.95, 4, [0.6, 0.6], ["VSS", "VSS", "VSS"], ["fall_l", "fall_l"]),
+        Device(n, 5.3, 4, [0.15], ["VSS", "LONG"], ["fall_l"]),
+        Device(p, 0.4, 4, [0.15, 0.15], ["n1l", "VDD", "n1l"], ["c", "c"]),
+        Device(p, 1.85, 0.84, [0.15], ["VDD", "fall_l"], ["n1l"]),
+        Device(p, 2.9, 2, [0.15], ["fall_l", "VDD"], ["IN"]),
+        Device(p, 5.3, 4, [0.15, 0.15], ["LONG", "VDD", "LONG"], ["fall_l", "fall_l"]),
     ])
     gates = Row([
-        Device(n, 0.4, 1, [0.15], ["VSS", "early"], ["c"]),
+        Device(n, 0.4, 2, [0.15], ["VSS", "early"], ["c"]),
         Device(n, 1.45, 4, [0.15, 0.15, 0.15], ["nset", None, "VSS", "set"], ["short", "early", "nset"]),
         Device(n, 3.8, 4, [0.15, 0.15, 0.15], ["nreset", None, "VSS", "reset"], ["LONG_OTHER", "early", "nreset"]),
-        Device(p, 0.4, 2, [0.15], ["VDD", "early"], ["c"]),
+        Device(p, 0.4, 4, [0.15], ["VDD", "early"], ["c"]),
         Device(p, 1.45, 4, [0.15] * 4, ["VDD", "nset", "VDD", "set", "VDD"], ["short", "early", "nset", "nset"]),
         Device(p, 3.8, 4, [0.15] * 4, ["VDD", "nreset", "VDD", "reset", "VDD"],
                ["LONG_OTHER", "early", "nreset", "nreset"]),
     ])
     latch = Row([
-        Device(n, 0.4, 4, [0.3], ["Q", "qs"], ["set"]),
-        Device(n, 1.6, 2, [0.6, 0.6], ["qs", "VSS", "qr"], ["QB", "Q"], "lvtn"),
-        Device(n, 3.98, 4, [0.3], ["qr", "QB"], ["reset"]),
-        Device(p, 0.4, 3, [0.15], ["VDD", "Q"], ["set"]),
-        Device(p, 1.5, 2, [0.3, 0.3], ["Q", "VDD", "QB"], ["QB", "Q"]),
-        Device(p, 3.3, 3, [0.15], ["QB", "VDD"], ["reset"]),
+        Device(n, 0.4, 6, [0.45], ["Q", "qs"], ["set"]),
+        Device(n, 1.75, 4, [1.2, 1.2], ["qs", "VSS", "qr"], ["QB", "Q"], "lvtn"),
+        Device(n, 5.33, 6, [0.45], ["qr", "QB"], ["reset"]),
+        Device(p, 0.4, 3, [0.15, 0.15], ["VDD", "Q", "VDD"], ["set", "set"]),
+        Device(p, 1.85, 4, [0.3] * 4, ["Q", "VDD", "QB", "VDD", "Q"], ["QB", "Q", "Q", "QB"]),
+        Device(p, 4.79, 3, [0.15, 0.15], ["VDD", "QB", "VDD"], ["reset", "reset"]),
     ])
     filter_row = Row([
         Device(n, 0.4, 1, [0.3] * 4, ["VSS", None, "x", None, "VSS"], ["QB", "Q", "QB", "Q"]),
-        Device(n, 3.4, 3, [0.3], ["VSS", "done"], ["x"]),
-        Device(n, 4.55, 3, [0.15, 0.15], ["OUT", "VSS", "OUT"], ["done", "done"]),
-        Device(p, 0.4, 3.4, [0.7, 0.7], ["Q", "x", "QB"], ["QB", "Q"], "lvtn"),
-        Device(p, 3.4, 6, [0.3], ["done", "VDD"], ["x"]),
-        Device(p, 4.55, 6, [0.15, 0.15], ["OUT", "VDD", "OUT"], ["done", "done"]),
+        Device(n, 3.6, 3, [0.3], ["VSS", "done"], ["x"]),
+        Device(n, 4.8, 3, [0.15, 0.15], ["OUT", "VSS", "OUT"], ["done", "done"]),
+        Device(p, 0.4, 4.8, [1.0, 1.0], ["Q", "x", "QB"], ["QB", "Q"], "lvtn"),
+        Device(p, 3.6, 6, [0.3], ["done", "VDD"], ["x"]),
+        Device(p, 4.8, 6, [0.15, 0.15], ["OUT", "VDD", "OUT"], ["done", "done"]),
     ])
     return [clamp_short, long, gates, latch, filter_row]
 
@@ -620,7 +620,7 @@ CHANNELS = {
 }
 BUS_WIDTH = 0.4
 # x and side of the long path's MIM
-LONG_MIM = (0.8, 3.1)
+LONG_MIM = (0.8, 2.0)
 # x of each latch node's MIM over the latch row, and their side
 LATCH_MIMS = {"Q": 1.0, "QB": 3.8}
 LATCH_MIM_SIDE = 1.0
@@ -1056,7 +1056,7 @@ def draw_gate(lay, x0, y0):
 # Core: a row of translated columns, A B B A between two dummies, joined by buses
 
 # inner nets of a half by their names in the schematic's hierarchy (ip/tda_half.sp)
-SCHEMATIC_NAMES = {"n1s": "xshort_n1", "n1l": "xlong_n1", "nset": "xset_n", "nreset": "xreset_n",
+SCHEMATIC_NAMES = {"cn": "xclamp_mid", "n1s": "xshort_n1", "n1l": "xlong_n1", "nset": "xset_n", "nreset": "xreset_n",
                    "qs": "xlatch_qs", "qr": "xlatch_qr", "x": "xfilter_x"}
 A_NETS = {"IN": "IN_P", "LONG": "lp", "LONG_OTHER": "ln", "Q": "qa", "QB": "qba", "OUT": "OUT_P"}
 B_NETS = {"IN": "IN_N", "LONG": "ln", "LONG_OTHER": "lp", "Q": "qb", "QB": "qbb", "OUT": "OUT_N"}
