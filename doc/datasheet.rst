@@ -114,6 +114,9 @@ periodic noise analysis.
 
 .. include:: datasheet_tables.rst
 
+The wake-up time runs from EN to the first output within the gain limits. EN that rises just after a
+CLK edge waits up to one more period (4 ns).
+
 The supply power of 3.72 mW at tt is above the specification's 2.5 mW. It stands as an open row in
 signoff/pending, with the attempts to lower it in doc/failures.rst.
 

@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any circuit was built, by
 through it. The table keeps each finding with its failing case, severity, fix and the bench, row or test
 that covers it now. Rows R1 to R12 come from the first review, S1 to S3 from a second reading of the plan, and
 R13 to R23 from the review of the first transistor-level cut, R24 from the review of what CI costs, and R25 to
-R31 from the review of the power, the drawn stage 1 and the offset at corners.
+R32 from the review of the power, the drawn stage 1, the offset at corners and the wake-up's EN phase.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +251,8 @@ R31 from the review of the power, the drawn stage 1 and the offset at corners.
      - serious
      - T_off1 shortened and flattened over the corners, edge devices widened.
      - offset_slow row; make offset-corners
+   * - R32
+     - The wake-up table claimed EN to output for any EN phase; EN just after a CLK edge waits a period.
+     - minor
+     - The condition names EN 1 ns before the sampling edge, with the extra period noted.
+     - wakeup row; datasheet

@@ -125,7 +125,7 @@ def characteristics(values, stage1, model, run, limits):
         "transistors, stage 1 extracted, loaded by stage 2")
     add("Systematic offset", "no mismatch", spread(values["systematic_offset"]), "ps", SOURCE, 2,
         row="systematic_offset")
-    add("Wake-up time", "EN to the first output within the gain limits", spread(values["wakeup"]), "ns", SOURCE,
+    add("Wake-up time", "EN rising 1 ns before the CLK edge that samples it", spread(values["wakeup"]), "ns", SOURCE,
         row="wakeup")
     add("Supply power", "250 MS/s", (None, values["power"]["tt"], None), "mW", SOURCE, row="power")
     add("Input-referred jitter", "rms, estimate from .noise", spread(values["jitter"]), "ps", SOURCE, 2, row="jitter")

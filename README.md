@@ -67,6 +67,9 @@ under 5 mismatch samples at ss_hot, and the recovery from out-of-range inputs.
 | offset_slow: input-referred offset at the slow corners, fixed-seed mismatch samples, sigma of 10 samples | at most 2 ps |  | 0.9516 | 1.296 |  |  | tda_stage1 extracted, the rest schematic, signoff run signoff/tda.toml |
 <!-- end of results -->
 
+The wake-up row is measured with EN rising 1 ns before the CLK edge that samples it. EN that rises just
+after a CLK edge waits up to one more period (4 ns).
+
 ![Transfer at the five corners](doc/transfer.png)
 
 The plot shows the 17 sweep conversions at each corner and their deviation from the best-fit line, from
