@@ -772,3 +772,12 @@ decided (``signoff run signoff/tda.toml``). Starting the judged run with the tri
 the event saw the same history as the trials, left it 0.60 V apart, so the history was not the cause:
 4.9 fs off the flip is too far for the stage-2 latch at ff_cold. The bisection takes twelve steps again
 (1.2 fs), two more trial runs at each corner.
+
+CI above its core-second budget with the offset sizes
+-----------------------------------------------------
+
+The clean-clone CI run of commit 3643cf4 passed in 1,561 s of wall time on 8 cores and used 11,108 s of
+CPU time, against the architecture's 10,000 core-seconds (8,436 s in the CI run before). The row
+offset_slow adds 20 offset samples (about 65 s each), the recovery bisection two trials at each corner,
+and the larger stage-1 devices slow every deck. A two-core machine needs about 93 minutes of its two
+hours. Not mended yet: fewer samples in offset_slow would weaken the only CI check of the slow corners.
